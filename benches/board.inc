@@ -1,0 +1,48 @@
+* Converter board around varirail
+
+* input supply ramps up through its source impedance, board capacitor with ESR
+Vsupply vsupply 0 pwl(0 0 0.5u {vin_v})
+Rsource vsupply vboard 50m
+Rboard_esr vboard cboard_top 10m
+Cboard cboard_top 0 4.7u
+Vin_meter vboard VIN 0
+
+* logic rail after the input, so that por resets the state machine
+Vddl_src vddl_src 0 pwl(0 0 0.5u 0 0.7u {vddl})
+Vddl_meter vddl_src VDDL 0
+
+* reference at one quarter through 1 kOhm
+Rref ref_src REF 1k
+
+* logic pins follow the logic rail, through 1 kOhm
+Eheavy heavy_src 0 vddl_src 0 {heavy}
+Een en_src 0 vddl_src 0 {en}
+Rheavy heavy_src HEAVY 1k
+Ren en_src EN 1k
+
+* coil and output capacitor, off chip
+Lcoil LX1 coil_mid 2.2u ic=0
+Rcoil coil_mid LX2 2.07
+Rout_esr VOUT cout_top 10m
+Cout cout_top 0 100n
+Iload VOUT 0 {iload}
+
+* Preset the output from the board until t_release, so that every run starts from all nodes at zero
+* and the converter takes over a charged output.
+.param t_release=2u
+Vpreset preset_src 0 pwl(0 0 0.5u 0 0.9u {vout_start})
+Vpreset_ctl preset_ctl 0 pwl(0 1 {t_release} 1 {t_release+10n} 0)
+Spreset preset_src VOUT preset_ctl 0 preset_switch
+.model preset_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
+
+.include spice/varirail.sp
+XDUT VIN 0 0 VDDL LX1 LX2 VOUT REF HEAVY EN varirail
+
+* state machine in Icarus, an unknown output driven low until por has reset it
+.model afsm_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/afsm_cosim"] delay=10p
+.model afsm_adc adc_bridge in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=1p fall_delay=1p
+.model afsm_dac dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise=100p t_fall=100p
+
+* A 10 GOhm shunt on every node gives floating switch nodes and switched-off mirrors a DC path,
+* so the operating point converges at ss_cold; it adds well under 1 uA in all
+.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 itl4=100 xtrtol=7 rshunt=1e10

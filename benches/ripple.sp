@@ -1,0 +1,13 @@
+Varirail light-range ripple at 1.2 V and 5 mA
+.param heavy=0 en=1
+.param vin_v={vdd} iload=5m vout_start=1.2
+Vref ref_src 0 0.3
+.include benches/board.inc
+.control
+set num_threads=1
+set filetype=binary
+save v(VOUT) v(LX2) v(VIN) v(xdut.vmax) v(ref_src) v(xdut.st_idle) v(xdut.st_chgl) v(xdut.st_ltoc) v(xdut.st_ltov) v(xdut.st_ctol) v(xdut.st_disl) i(lcoil)
+tran 0.2n 30u 0 0.5n
+write wave.raw
+.endc
+.end

@@ -1,0 +1,14 @@
+Varirail tracking at the ends of the reference range
+.param vref=0.8
+.param heavy=1 en=1
+.param vin_v={vdd} iload=10m vout_start={vref}
+Vref ref_src 0 {vref/4}
+.include benches/board.inc
+.control
+set num_threads=1
+set filetype=binary
+save v(VOUT) v(LX2) v(VIN) v(xdut.vmax) v(ref_src) v(xdut.st_idle) v(xdut.st_chgl) v(xdut.st_ltoc) v(xdut.st_ltov) v(xdut.st_ctol) v(xdut.st_disl) i(lcoil) i(vin_meter) i(vddl_meter)
+tran 0.2n 10u 0 0.5n
+write wave.raw
+.endc
+.end

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases
+by hand and with small event models of the coil and output capacitor. The table keeps every finding that
+survived checking, with its fix and the run that covers it. Findings DR1 to DR9 are from the first review,
+R2.1 to R2.6 from the second. "Pending" names a part of the project that is not built yet and stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - One heavy pulse (about 12 nC, 120 mV) is larger than a 20 mV window, so every pulse at 1.2 V and
+       20 mA runs LtoV, CtoL and DisL and efficiency falls to 55 to 60%.
+     - Blocks efficiency
+     - LO stays 20 mV below the reference, HI moves to about 11% above it (divider taps 0.2542 and 0.2250).
+     - Efficiency bench prints entries of every state after 10 us; own rows hold LtoV, CtoL and DisL
+       entries at zero. Model sweep of the FB pole is pending.
+   * - DR2
+     - The loss budget gives about 69% with 4 ns of dead time.
+     - Blocks efficiency_tt
+     - Peak with overshoot near 120 mA, dead time 1 to 2 ns, M1 near 0.55 ohm.
+     - efficiency_tt, with the loss split in the design notes.
+   * - DR3
+     - The peak current followed the beta multiplier (x0.4 to x3 over corners).
+     - Blocks step and corner efficiency
+     - The replicas are fed from iref, a separate flat reference; the beta multiplier biases only the
+       comparator tails.
+     - trip bench (limit_ref with hs_cmp) in both ranges; step and efficiency at the corners.
+   * - DR4
+     - SNSL held at ground equals the zero reference, so a stale "zero" from ls_cmp can end LtoC before the
+       comparator has seen the real current.
+     - Blocks efficiency at ss_cold
+     - The blank request is raised only when the acknowledge of the sense switch's gate (gate_ack on G1
+       and G2) is high, and the blank delay line then outlasts the comparator.
+     - Every converter bench prints stale_exits (exits of LtoC, LtoV or DisL within blank plus 5 ns with
+       more than 20 mA left); own row at zero on the efficiency bench. Mismatch sample pending.
+   * - DR5
+     - In the dead time after M3 turns off, LX2 rises a diode drop above VMAX and charge goes into VMAX
+       and VIN.
+     - Efficiency, device overstress
+     - Dead time of 1 to 2 ns; vmax_sel drives both of its switches from a comparator of VIN against VOUT
+       (0.7 ohm each, 103 pF of hold).
+     - Every converter bench prints lx2_peak_v and vmax_over_v; own rows hold them. The efficiency bench
+       prints the gate dead time from M3 off to M4 on.
+   * - DR6
+     - With no supply-order interlock, VIN up before VDDL leaves the level shifters undefined.
+     - Destructive
+     - por forces every level shifter off until VDDL and the bias are good, and resets the state machine.
+     - Supply-order bench pending.
+   * - DR7
+     - The model lacked dead time, diode clamps and the FB pole.
+     - Blocks model agreement
+     - The model must carry them.
+     - Pending with the model.
+   * - DR8
+     - The CI time budget did not close on two cores.
+     - Blocks CI
+     - Efficiency is one command bench that will also run the model, and short benches carry the faults.
+     - CPU seconds per simulated microsecond printed by the efficiency bench.
+   * - DR9
+     - The buck-boost sequence cannot carry 40 mA heavy above about 1.2 V out, nor 10 mA light above
+       2.5 V.
+     - Range short of the specification
+     - Highest load per output voltage from the model in the datasheet; direct buck and boost modes.
+     - Pending (model sweep, direct modes).
+   * - R2.1
+     - No reset reaches the state machine, so its C elements wake in arbitrary states, possibly with M1
+       and M2 on together.
+     - Destructive
+     - por drives RST at VDDL level; it forces Idle, clears every dead-time flag and with them both delay-
+       line requests, and is released after OFF.
+     - Every converter transient starts from por; the supply-order bench is pending.
+   * - R2.2
+     - LO and HI are asynchronous to the zero-current event, so two next states can be chosen at once.
+     - Destructive at some loads
+     - The next state is decided from latched copies of LO, HI and the comparators, closed for the whole
+       dead time, and the choices are exclusive by construction. A mutual-exclusion element that settles
+       a metastable sample is not built.
+     - Still open and listed.
+   * - R2.3
+     - The buck-boost sequence cannot carry 40 mA heavy at 3.3 V out from 2.5 V in.
+     - Range short of the specification
+     - Direct buck and boost modes with their own zero-current sensing.
+     - Still open and listed, with benches at 40 mA heavy and 10 mA light.
+   * - R2.4
+     - Every dead time drives LX2 above the 3.3 V rating.
+     - Device overstress
+     - No fix in the first circuit. A kit Schottky from LX2 to VOUT clamps LX2 to 1.7 V but takes the
+       current that M5 must return in LtoV.
+     - Own rows on lx2_peak_v of every converter bench; still open and listed.
+   * - R2.5
+     - Delay lines biased from the beta multiplier move 7.5 to 1 over corners.
+     - Overlap, stale decisions
+     - Both delay lines are biased from iref; blanking starts from the gate acknowledge. The dead time
+       does not yet start from an acknowledge that the outgoing gates are off.
+     - Partly fixed; the rest is listed.
+   * - R2.6
+     - Signed errors and a last-entry settling time let failed runs pass.
+     - Rows pass on failures
+     - error_mv is the absolute error; settle_us fails unless the output stays in the band to the end
+       of the run. The model's figures must follow the same rule.
+     - Tests of the measurement code; model rule pending.

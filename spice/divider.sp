@@ -1,0 +1,9 @@
+* Output feedback divider
+.subckt divider VOUT FB FBH VSS
+
+* rhigh string, 1 MOhm
+XR1 VOUT FB VSS rhigh w=1u l=41.03u b=11      ; 0.7479 of the string
+XR2 FB FBH VSS rhigh w=1u l=18.23u            ; 0.0271 of the string, LO 0.83% below the reference
+XR3 FBH VSS VSS rhigh w=1u l=37.111u b=3      ; 0.2250 of the string
+XC1 VOUT FB cap_cmim w=5.5u l=5.5u       ; speed-up, matched to about 50 fF of comparator input
+.ends divider

@@ -1,0 +1,39 @@
+* Peak and reverse limit references
+.subckt limit_ref VIN IREF REPH REPL SELH SELL HEAVY REFH REFL VSS
+
+* select inverters
+XP1 SELHB SELH VIN VIN sg13_hv_pmos w=1u l=0.45u      ; logic inverter
+XN1 SELHB SELH VSS VSS sg13_hv_nmos w=0.5u l=0.45u    ; logic inverter
+XP2 SELLB SELL VIN VIN sg13_hv_pmos w=1u l=0.45u      ; logic inverter
+XN2 SELLB SELL VSS VSS sg13_hv_nmos w=0.5u l=0.45u    ; logic inverter
+XP3 HEAVYB HEAVY VIN VIN sg13_hv_pmos w=1u l=0.45u    ; logic inverter
+XN3 HEAVYB HEAVY VSS VSS sg13_hv_nmos w=0.5u l=0.45u  ; logic inverter
+
+* input diode
+XN4 IREF IREF VSS VSS sg13_hv_nmos w=6u l=4u ng=3     ; three fingers take 2 uA
+
+* M1 replica sink
+* Keep the replica currents flowing in every state because a gated mirror takes about 150 ns to recover.
+XN5 SINKL IREF VSS VSS sg13_hv_nmos w=12u l=4u ng=6   ; six fingers, 4 uA, light peak with loop overshoot near 40 mA
+XN6 SINKH IREF VSS VSS sg13_hv_nmos w=40u l=4u ng=20  ; twenty fingers, 13.3 uA more for heavy
+XN7 SINKL HEAVY SINKH VSS sg13_hv_nmos w=2u l=0.45u   ; heavy switch, also a cascode
+XN8 REPH VIN SINKL VSS sg13_hv_nmos w=2u l=0.45u      ; cascode
+
+* PMOS mirror
+XN9 MIRROR IREF VSS VSS sg13_hv_nmos w=2u l=4u        ; one finger, 0.67 uA
+XP4 MIRROR MIRROR VIN VIN sg13_hv_pmos w=4u l=4u      ; PMOS diode
+
+* M2 replica source
+XP5 SOURCEL MIRROR VIN VIN sg13_hv_pmos w=40u l=4u ng=10  ; ten fingers, 6.67 uA light
+XP6 SOURCEH MIRROR VIN VIN sg13_hv_pmos w=80u l=4u ng=20  ; twenty fingers, 13.3 uA more for heavy
+XP7 SOURCEL HEAVYB SOURCEH VIN sg13_hv_pmos w=4u l=0.45u  ; heavy switch, also a cascode
+XP8 REPL VSS SOURCEL VIN sg13_hv_pmos w=4u l=0.45u        ; cascode
+
+* REFH select
+XP9 REFH SELHB REPH VIN sg13_hv_pmos w=1u l=0.45u     ; passes the replica drop
+XP10 REFH SELH VIN VIN sg13_hv_pmos w=1u l=0.45u      ; holds REFH at VIN otherwise
+
+* REFL select
+XN10 REFL SELL REPL VSS sg13_hv_nmos w=1u l=0.45u     ; passes the replica drop
+XN11 REFL SELLB VSS VSS sg13_hv_nmos w=1u l=0.45u     ; holds REFL at ground otherwise
+.ends limit_ref

@@ -1,0 +1,237 @@
+"""Measurement code of the converter benches"""
+import os
+
+import numpy as np
+import pytest
+
+import measure
+from rawfile import write_raw
+
+VDDL = 1.2
+
+
+def state_waves(time, spans):
+    """One-hot state signals, spans as (state, start, stop)."""
+    waves = {}
+    for state in measure.STATES:
+        signal = np.zeros_like(time)
+        for name, start, stop in spans:
+            if name == state:
+                signal[(time >= start) & (time < stop)] = VDDL
+        waves[f"v(xdut.st_{state})"] = signal
+    return waves
+
+
+def test_raw_binary_and_ascii_agree(tmp_path):
+    print("reading a binary and an ASCII raw file of the same sine")
+    time = np.linspace(0, 1e-6, 201)
+    values = 0.3 * np.sin(2 * np.pi * 2e6 * time) + 1.2
+    for binary in (True, False):
+        path = tmp_path / f"sine_{binary}.raw"
+        write_raw(path, {"time": time, "v(vout)": values}, binary=binary)
+        waves = measure.read_raw(str(path))
+        assert np.allclose(waves["v(vout)"], values)
+
+
+def test_raw_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(str(tmp_path / "none.raw"))
+
+
+def test_raw_cut_short_fails(tmp_path):
+    path = tmp_path / "cut.raw"
+    time = np.linspace(0, 1e-6, 101)
+    write_raw(path, {"time": time, "v(vout)": time})
+    data = path.read_bytes()
+    path.write_bytes(data[:-40])
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(str(path))
+
+
+def test_raw_garbled_header_fails(tmp_path):
+    path = tmp_path / "garbled.raw"
+    path.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(str(path))
+
+
+def test_raw_case_file():
+    print("reading the committed ASCII case")
+    here = os.path.dirname(os.path.abspath(__file__))
+    waves = measure.read_raw(os.path.join(here, "cases", "ramp_ascii_raw.txt"))
+    assert waves["v(vout)"][-1] == pytest.approx(2.0)
+    assert measure.mean_over(waves["time"], waves["v(vout)"], 0.0, 1e-6) == pytest.approx(1.0)
+
+
+def test_mean_over_sine_with_offset():
+    time = np.linspace(0, 4e-6, 4001)
+    values = 1.2 + 0.1 * np.sin(2 * np.pi * 1e6 * time)
+    assert measure.mean_over(time, values, 1e-6, 3e-6) == pytest.approx(1.2, abs=1e-6)
+    # half a period above the offset
+    assert measure.mean_over(time, values, 0.0, 0.5e-6) == pytest.approx(1.2 + 0.2 / np.pi, rel=1e-4)
+
+
+def test_mean_over_uneven_steps():
+    time = np.array([0.0, 1e-6, 1.1e-6, 1.2e-6, 4e-6])
+    values = np.array([0.0, 0.0, 1.0, 1.0, 1.0])
+    # the dense points must not weigh more than the sparse ones
+    assert measure.mean_over(time, values, 0.0, 4e-6) == pytest.approx((0.05 + 2.9) / 4.0, rel=1e-6)
+
+
+def test_window_outside_run_fails():
+    time = np.linspace(0, 5e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over(time, time, 4e-6, 10e-6)
+
+
+def test_peak_to_peak():
+    time = np.linspace(0, 30e-6, 3001)
+    values = 1.2 + 0.02 * np.sin(2 * np.pi * 1e6 * time)
+    values[10] = 5.0   # before the window, ignored
+    assert measure.peak_to_peak(time, values, 10e-6, 30e-6) == pytest.approx(0.04, rel=1e-3)
+
+
+def test_edges_are_not_swapped():
+    time = np.linspace(0, 10e-9, 11)
+    values = np.array([0, 0, 1, 1, 1, 0, 0, 1, 1, 0, 0], dtype=float)
+    assert np.allclose(measure.rising_edges(time, values, 0.5), [2e-9, 7e-9])
+    assert np.allclose(measure.falling_edges(time, values, 0.5), [5e-9, 9e-9])
+
+
+def test_state_entries_after_time():
+    time = np.linspace(0, 20e-6, 20001)
+    spans = [("chgl", 1e-6, 2e-6), ("ltoc", 2e-6, 3e-6), ("chgl", 12e-6, 13e-6),
+             ("ltoc", 13e-6, 14e-6), ("chgl", 15e-6, 16e-6), ("ltov", 16e-6, 17e-6)]
+    waves = {"time": time}
+    waves.update(state_waves(time, spans))
+    counts = measure.state_entries(waves, VDDL, 10e-6)
+    assert counts["chgl"] == 2
+    assert counts["ltoc"] == 1
+    assert counts["ltov"] == 1
+    assert counts["disl"] == 0
+
+
+def test_stale_exit_counted_only_with_current():
+    time = np.linspace(0, 2e-6, 200001)
+    spans = [("ltoc", 100e-9, 108e-9), ("ltoc", 500e-9, 700e-9), ("disl", 1000e-9, 1005e-9)]
+    waves = {"time": time}
+    waves.update(state_waves(time, spans))
+    coil = np.zeros_like(time)
+    coil[(time > 90e-9) & (time < 120e-9)] = 0.1     # short LtoC leaves 100 mA behind
+    waves["i(lcoil)"] = coil
+    # the long LtoC and the short DisL at zero current are fine
+    assert measure.stale_exits(waves, VDDL) == 1
+
+
+def test_stress_picks_the_worst_in_both_orders():
+    time = np.linspace(0, 1e-6, 5)
+    for lx2 in ([3.1, 3.6, 3.0, 2.0, 0.0], [3.6, 3.1, 3.0, 2.0, 0.0]):
+        waves = {"time": time, "v(lx2)": np.array(lx2), "v(vin)": np.full(5, 2.8),
+                 "v(vout)": np.array([1.2, 1.2, 3.0, 1.2, 1.2]),
+                 "v(xdut.vmax)": np.array([2.8, 3.0, 3.1, 2.8, 2.8])}
+        peak, over = measure.stress(waves)
+        assert peak == pytest.approx(3.6)
+        assert over == pytest.approx(0.2)
+
+
+def test_settle_time_uses_the_last_entry():
+    time = np.linspace(0, 25e-6, 25001)
+    values = np.where(time < 12e-6, 0.9 + 0.2e6 * time, 3.0)
+    values = np.where((time > 16e-6) & (time < 17e-6), 2.9, values)
+    settled = measure.settle_time(time, values, 3.0, 0.05, 2e-6)
+    assert settled == pytest.approx(15e-6, abs=2e-9)
+
+
+def test_settle_time_fails_when_the_output_leaves_for_good():
+    time = np.linspace(0, 25e-6, 25001)
+    values = np.where(time < 12e-6, 2.0, 3.0)
+    values = np.where(time > 16e-6, 2.9, values)
+    assert measure.settle_time(time, values, 3.0, 0.05, 2e-6) is None
+
+
+def test_efficiency_known_answer():
+    time = np.linspace(0, 40e-6, 4001)
+    waves = {"time": time, "v(vin)": np.full_like(time, 2.0), "i(vin_meter)": np.full_like(time, 0.1),
+             "v(vddl)": np.full_like(time, 1.2), "i(vddl_meter)": np.zeros_like(time),
+             "v(vout)": np.full_like(time, 1.0), "i(lcoil)": np.zeros_like(time)}
+    assert measure.efficiency(waves, 100e-9, 2.2e-6, 0.15) == pytest.approx(75.0)
+
+
+def test_efficiency_counts_stored_energy_with_its_sign():
+    time = np.linspace(0, 40e-6, 4001)
+    vout = np.linspace(1.0, 2.0, time.size)
+    waves = {"time": time, "v(vin)": np.full_like(time, 2.0), "i(vin_meter)": np.full_like(time, 0.1),
+             "v(vddl)": np.full_like(time, 1.2), "i(vddl_meter)": np.full_like(time, 1e-3),
+             "v(vout)": vout, "i(lcoil)": np.zeros_like(time)}
+    energy_in = 2.0 * 0.1 * 40e-6 + 1.2e-3 * 40e-6
+    energy_out = 0.1 * 1.5 * 40e-6 + 0.5 * 1e-6 * (4.0 - 1.0)
+    assert measure.efficiency(waves, 1e-6, 2.2e-6, 0.1) == pytest.approx(100 * energy_out / energy_in, rel=1e-6)
+
+
+def test_track_error_is_absolute(tmp_path):
+    time = np.linspace(0, 10e-6, 10001)
+    spans = [("idle", 0, 10e-6)]
+    base = {"time": time, "v(ref_src)": np.full_like(time, 3.3 / 4), "v(lx2)": np.zeros_like(time),
+            "v(vin)": np.full_like(time, 2.8), "v(xdut.vmax)": np.full_like(time, 3.3),
+            "i(lcoil)": np.zeros_like(time)}
+    base.update(state_waves(time, spans))
+    for offset in (-0.7, 0.7):
+        waves = dict(base, **{"v(vout)": np.full_like(time, 3.3 + offset)})
+        figures = measure.bench_figures("track", waves, VDDL)
+        assert figures["error_mv"] == pytest.approx(700.0, rel=1e-6)
+
+
+def test_unknown_bench_fails():
+    time = np.linspace(0, 1e-6, 3)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_figures("nothing", {"time": time, "v(vout)": time}, VDDL)
+
+
+def test_command_line_fails_without_file(tmp_path, capsys):
+    assert measure.main(["track", "--raw", str(tmp_path / "none.raw"), "--vddl", "1.2"]) == 1
+
+
+def test_dead_time_from_m3_off_to_first_m4_gate():
+    time = np.linspace(0, 100e-9, 100001)
+    vin = np.full_like(time, 2.8)
+    vmax = np.full_like(time, 2.8)
+    g3 = np.where((time > 10e-9) & (time < 40e-9), 2.8, 0.0)
+    # M4P turns on 1.5 ns after M3 is off, M4N 0.5 ns later still
+    g4p = np.where((time > 41.5e-9) & (time < 80e-9), 0.0, 2.8)
+    g4n = np.where((time > 42.0e-9) & (time < 80e-9), 2.8, 0.0)
+    waves = {"time": time, "v(vin)": vin, "v(xdut.vmax)": vmax, "v(xdut.g3)": g3,
+             "v(xdut.g4n)": g4n, "v(xdut.g4p)": g4p}
+    deads = measure.dead_times(waves)
+    assert deads.size == 1
+    assert deads[0] == pytest.approx(1.5e-9, abs=2e-12)
+
+
+def test_dead_time_fails_without_a_handover():
+    time = np.linspace(0, 100e-9, 1001)
+    flat = np.zeros_like(time)
+    waves = {"time": time, "v(vin)": flat + 2.8, "v(xdut.vmax)": flat + 2.8, "v(xdut.g3)": flat,
+             "v(xdut.g4n)": flat, "v(xdut.g4p)": flat + 2.8}
+    with pytest.raises(measure.MeasureError):
+        measure.dead_times(waves)
+
+
+def test_efficiency_ignores_the_preset_interval():
+    time = np.linspace(0, 42e-6, 4201)
+    before = time < 2e-6
+    waves = {"time": time, "v(vin)": np.full_like(time, 2.0),
+             "i(vin_meter)": np.where(before, 5.0, 0.1),
+             "v(vddl)": np.full_like(time, 1.2), "i(vddl_meter)": np.zeros_like(time),
+             "v(vout)": np.where(before, 0.0, 1.0), "i(lcoil)": np.zeros_like(time)}
+    assert measure.efficiency(waves, 100e-9, 2.2e-6, 0.15, start=2.1e-6) == pytest.approx(75.0, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.efficiency(waves, 100e-9, 2.2e-6, 0.15, start=50e-6)
+
+
+def test_stale_exit_before_the_release_is_not_counted():
+    time = np.linspace(0, 3e-6, 300001)
+    spans = [("disl", 1200e-9, 1208e-9), ("ltoc", 2500e-9, 2508e-9)]
+    waves = {"time": time}
+    waves.update(state_waves(time, spans))
+    waves["i(lcoil)"] = np.full_like(time, 0.05)
+    assert measure.stale_exits(waves, VDDL) == 2
+    assert measure.stale_exits(waves, VDDL, after=2e-6) == 1
