@@ -28,15 +28,15 @@ Sections 2 and 3).
 
 ## Results
 
-Every figure below is from the schematic (first-cut transistors with the state machine in d_cosim), from one
-`signoff run signoff/varirail.toml` in the working tree. The column gives the limit of the specification or of
+Every figure below is from the schematic (first-cut transistors with the state machine in d_cosim), from the
+`signoff run signoff/varirail.toml` of one CI run on a clean clone. The column gives the limit of the specification or of
 the project's own row.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | efficiency_tt, efficiency | efficiency.eta_pct, 1.2 V, 20 mA, 2.8 V in | 70 (tt), 60 % | 71.4 | 70.2 | 71.3 |
 | step_settle | step.settle_us, 0.9 to 3.0 V, 2.5 V in, 10 mA | 20 us | 11.8 | 13.1 | 11.3 |
-| ripple | ripple.ripple_mvpp, 1.2 V, 3.0 V in, 5 mA, light | 100 mVpp | RIPPLE_TT | RIPPLE_SS | RIPPLE_FF |
+| ripple | ripple.ripple_mvpp, 1.2 V, 3.0 V in, 5 mA, light | 100 mVpp | 10.8 | RIPPLE_SS | RIPPLE_FF |
 | idle_current | idle.idle_ua, light and heavy | 300 uA | 181.6, 208.7 | | |
 | track_tt, track | track.error_mv at 0.8 and 3.3 V, 10 mA | 80 mV | 39.3, 18.0 | 32.1, 24.1 | 39.3, 26.2 |
 | bias_startup | startup.settle_us, 1 and 100 us ramps | 5 us | met | met | met |
@@ -44,8 +44,8 @@ the project's own row.
 | lx2_* | lx2_peak_v of the efficiency and step runs | 3.3 V | 4.09, 4.24 | 4.21, 4.37 | 3.95, 4.09 |
 | vmax_* | vmax_over_v of the efficiency run | 0.3 V | 0.034 | 0.039 | 0.026 |
 
-The efficiency bench also prints the gate dead time from M3 off to M4 on: 1.76 ns at tt, 1.47 ns at ff_hot and
-2.82 ns at ss_cold, where it is outside the 1 to 2 ns budget. It costs about 30 CPU seconds per simulated
+The efficiency bench also prints the gate dead time from M3 off to M4 on: 1.86 ns at tt, 1.51 ns at ff_hot and
+2.89 ns at ss_cold, where it is outside the 1 to 2 ns budget. It costs about 30 CPU seconds per simulated
 microsecond. Rows that are not met, and every part that is not built yet (the event model, the logic's own
 bench, reset test and flow, the drawn core, the datasheet), stand in `signoff/pending` with their reasons.
 
@@ -64,7 +64,9 @@ Two commands do all the set-up on a fresh machine and run the design:
 | `make tt` | builds the mapped state machine and its Icarus image, then runs every converter bench at the typical corner and prints the figures |
 | `make check` | builds from source, runs the project tests, runs `signoff run` on every configuration in `signoff/` and prints the pending list |
 
-`.ci/run` installs the Python packages and calls `make check`.
+`.ci/run` installs the Python packages and calls `make check`. `make blocks` runs the block testbenches
+(comparators, power path, references, divider) at the typical corner from a configuration that it writes into
+`build/`. A whole `make check` takes about an hour on 8 cores, most of it in the light-range ripple run.
 
 ## Pins
 

@@ -84,7 +84,9 @@ schematic.
 | 2 | four-stage drivers with a taper of about 7 (gate charge 0.31 nC a cycle instead of 0.43 nC), ls_cmp zero trip moved to -2.2 mV | 70.00 |
 | 3 | light and heavy replica currents trimmed, peak 122 mA including loop overshoot | 71.18 |
 
-Attempt 3 meets the 70% row at tt. Coil resistance is the largest loss, which the direct buck charge (M1 with
+Attempt 3 meets the 70% row at tt. With the later fixes (divider tap, por sense, the start-up of the benches)
+the CI run on a clean clone gives 71.38% at tt, 70.23% at ss_cold and 71.27% at ff_hot, measured from 2 to
+42 us. Coil resistance is the largest loss, which the direct buck charge (M1 with
 M4 while the output is below the input) would cut by about a third.
 
 The losses of attempt 3 split as follows. The coil loss is integrated from the coil current of that run.
