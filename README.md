@@ -36,7 +36,7 @@ the project's own row.
 |---|---|---|---|---|---|
 | efficiency_tt, efficiency | efficiency.eta_pct, 1.2 V, 20 mA, 2.8 V in | 70 (tt), 60 % | 71.4 | 70.2 | 71.3 |
 | step_settle | step.settle_us, 0.9 to 3.0 V, 2.5 V in, 10 mA | 20 us | 11.8 | 13.1 | 11.3 |
-| ripple | ripple.ripple_mvpp, 1.2 V, 3.0 V in, 5 mA, light | 100 mVpp | 10.8 | RIPPLE_SS | RIPPLE_FF |
+| ripple | ripple.ripple_mvpp, 1.2 V, 3.0 V in, 5 mA, light | 100 mVpp | 10.8 | no value (over 70 min) | no value (over 70 min) |
 | idle_current | idle.idle_ua, light and heavy | 300 uA | 181.6, 208.7 | | |
 | track_tt, track | track.error_mv at 0.8 and 3.3 V, 10 mA | 80 mV | 39.3, 18.0 | 32.1, 24.1 | 39.3, 26.2 |
 | bias_startup | startup.settle_us, 1 and 100 us ramps | 5 us | met | met | met |
@@ -66,7 +66,8 @@ Two commands do all the set-up on a fresh machine and run the design:
 
 `.ci/run` installs the Python packages and calls `make check`. `make blocks` runs the block testbenches
 (comparators, power path, references, divider) at the typical corner from a configuration that it writes into
-`build/`. A whole `make check` takes about an hour on 8 cores, most of it in the light-range ripple run.
+`build/`. A whole `make check` took 86 minutes on 8 cores, most of it in the light-range ripple runs, which at
+ss_cold and ff_hot did not finish inside their 70-minute limit.
 
 ## Pins
 
