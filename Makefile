@@ -9,9 +9,17 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test signoff check tt blocks pending clean
+.PHONY: all deps rtl test signoff check tt blocks pending clean
 
 all: rtl
+
+# Python packages of the benches and tests, installed where missing
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || { \
+		echo "deps: installing numpy and pytest with pip"; \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check "numpy>=1.26" "pytest>=7" || \
+		{ echo "deps: numpy and pytest are needed and pip could not install them"; exit 1; }; }
+	@$(PYTHON) -c "import numpy, pytest" || { echo "deps: numpy or pytest still missing"; exit 1; }
 
 rtl: build/rtl/afsm_cosim
 
@@ -30,18 +38,18 @@ build/rtl/afsm_cosim: rtl/afsm_cosim.v build/rtl/afsm_mapped.v build/rtl/sg13g2_
 		build/rtl/sg13g2_cells.v $(CELLS)/verilog/sg13g2_udp.v
 
 # Project tests
-test: rtl
+test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
 # Converter benches at the typical corner
-tt: rtl
-	for bench in track efficiency step ripple idle startup trip; do \
+tt: deps rtl
+	for bench in track efficiency step downstep ripple light idle startup trip; do \
 		signoff sim signoff/varirail.toml $$bench --corner tt || exit 1; \
 	done
 
 # Block benches at the typical corner, from a configuration written into build/
-BLOCK_BENCHES := cmp_hs cmp_ls cmp_win power_ron power_drive power_off lx2_clamp vmax_sel \
-	limit_ref_trip delay_line por_seq iref_corners divider
+BLOCK_BENCHES := cmp_hs cmp_ls cmp_win power_ron power_drive power_off lx_clamp vmax_sel \
+	limit_ref_trip delay_line por_seq iref_corners divider window
 CELL_FILES := $(filter-out spice/varirail.sp,$(wildcard spice/*.sp))
 
 build/blocks.toml: Makefile $(CELL_FILES)

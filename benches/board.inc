@@ -7,8 +7,9 @@ Rboard_esr vboard cboard_top 10m
 Cboard cboard_top 0 4.7u
 Vin_meter vboard VIN 0
 
-* logic rail after the input, so that por resets the state machine
-Vddl_src vddl_src 0 pwl(0 0 0.5u 0 0.7u {vddl})
+* Ramp the logic rail once the input, the preset and the divider have settled, so that por resets
+* the state machine; the board capacitor takes VIN about 1.5 us to settle.
+Vddl_src vddl_src 0 pwl(0 0 1.6u 0 1.8u {vddl})
 Vddl_meter vddl_src VDDL 0
 
 * reference at one quarter through 1 kOhm
@@ -28,9 +29,10 @@ Cout cout_top 0 100n
 Iload VOUT 0 {iload}
 
 * Preset the output from the board until t_release, so that every run starts from all nodes at zero
-* and the converter takes over a charged output.
-.param t_release=2u
-Vpreset preset_src 0 pwl(0 0 0.5u 0 0.9u {vout_start})
+* and the converter takes over a charged output. Ramp the preset well before por releases the
+* machine, because the divider takes about 0.4 us to settle and an early HI would start CtoL.
+.param t_release=2.5u
+Vpreset preset_src 0 pwl(0 0 0.5u 0 0.8u {vout_start})
 Vpreset_ctl preset_ctl 0 pwl(0 1 {t_release} 1 {t_release+10n} 0)
 Spreset preset_src VOUT preset_ctl 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
@@ -44,5 +46,6 @@ XDUT VIN 0 0 VDDL LX1 LX2 VOUT REF HEAVY EN varirail
 .model afsm_dac dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise=100p t_fall=100p
 
 * A 10 GOhm shunt on every node gives floating switch nodes and switched-off mirrors a DC path,
-* so the operating point converges at ss_cold; it adds well under 1 uA in all
-.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 itl4=100 xtrtol=7 rshunt=1e10
+* so the operating point converges at ss_cold; it adds well under 1 uA in all. abstol of 1 nA and
+* chgtol of 0.1 fC cut the CPU time by a quarter and move pulse timing and peak current by under 1%.
+.options method=gear reltol=1e-3 abstol=1e-9 chgtol=1e-13 vntol=1e-5 itl4=100 xtrtol=7 rshunt=1e10

@@ -14,23 +14,26 @@ cbias biasn 0 0.2p
 
 * reference and sense offsets from VIN
 vref refo 0 pwl(0 -30m 1700n -30m 1702n 0)
-vdiff vid 0 pwl(0 -20m 100n -20m 137.14n 6m 250n 6m 252n 20m 350n 20m 387.14n -6m 500n -6m 1100n 6m 1700n -6m
-+ 1702n 6m 1760n 6m 1762n 2m 1850n 2m 1851n -60m 1950n -60m 1952n -2m 2050n -2m 2051n 60m 2150n 60m 2152n 3m
-+ 2400n 3m 2402n -3m 2650n -3m)
+vdiff vid 0 pwl(0 -20m 100n -20m 137.14n 6m 250n 6m 252n 20m 350n 20m 407.14n -20m 500n -20m 502n -15m 1100n 15m 1700n -15m
++ 1702n 6m 1760n 6m 1762n 2m 1850n 2m 1851n -60m 1950n -60m 1952n -14m 2050n -14m 2051n 60m 2150n 60m 2152n 3m
++ 2400n 3m 2402n -18m 2650n -18m 2652n -15m 3250n 15m 3850n -15m)
 brefh refh 0 v = v(vin) + v(refo)
 bsnsh snsh 0 v = v(vin) + v(refo) - v(vid)
 rrefh refh inp 1k
 rsnsh snsh inn 5
 
 * comparator and load
-xdut inp inn out vin vddl 0 biasn hs_cmp
+* zero reference selected for the last triangle, through 1 kOhm
+vzero zero_src 0 pwl(0 0 2650n 0 2651n {vdd})
+rzero zero_src zero 1k
+xdut inp inn out zero vin vddl 0 biasn hs_cmp
 cload out 0 8f
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(inp) v(inn) v(out) v(vddl) i(vsup) i(vddl)
-tran 0.1n 2650n
+tran 0.1n 3850n
 let vd = v(inp) - v(inn)
 let vdl = v(vddl)[0]
 let vh = vdl / 2
@@ -43,6 +46,9 @@ meas tran trip_r find vd when v(out)=$&vh rise=1 from=500n to=1100n
 meas tran trip_f find vd when v(out)=$&vh fall=1 from=1100n to=1700n
 let hyst = (trip_r - trip_f) * 1000
 let offset = (trip_r + trip_f) * 500
+let trip_zero = 99
+meas tran trip_zero find vd when v(out)=$&vh rise=1 from=2652n to=3250n
+let zero_trip = trip_zero * 1000
 
 * ramp delays from the trip point and from zero
 let t_in_r = 0
@@ -109,6 +115,7 @@ echo "delay_zero_ns = $&delay_zero"
 echo "recovery_ns = $&recovery"
 echo "hyst_mv = $&hyst"
 echo "offset_mv = $&offset"
+echo "zero_trip_mv = $&zero_trip"
 echo "iq_ua = $&iq"
 echo "cm_glitch_v = $&cm_glitch"
 .endc

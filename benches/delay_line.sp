@@ -1,58 +1,112 @@
-Dead and blank delay lines
+Dead and blank delay lines after long and short gaps
 .options method=gear reltol=1e-4
-.param load_dead=1.4 load_blank=8.2
+.param load_dead=1.25 load_blank=9.45
 .csparam vddl={vddl}
 
-* supplies
+* feed VIN and VDDL, one meter for each line
 VSRC src 0 {vdd}
 RSRC src vin 50m
 CBOARD vin esr 4.7u
 RESR esr 0 10m
 VL vddls 0 {vddl}
 RL vddls rail 1
+VDEAD rail raildead 0
+VBLANK rail railblank 0
 
-* bias from iref
+* take the bias from iref
 XIREF vin 0 iref dbias iref
 XLIMIT iref iref 0 0 sg13_hv_nmos w=6u l=4u ng=3
 
-* request from the logic, 100 ps edges through 200 ohm
-VREQ reqs 0 PWL(0 0 3u 0 3.0001u {vddl} 3.05u {vddl} 3.0501u 0 3.1u 0 3.1001u {vddl} 3.15u {vddl} 3.1501u 0)
+* Drive the request with 100 ps edges through 200 ohm. After 1 us low it goes high for 20 ns,
+* drops for 1 ns, high 20 ns, drops 1 ns, high 3 ns (a shortest state), drops 1 ns and stays high.
+VREQ reqs 0 PWL(0 0 1000n 0 1000.1n {vddl} 1020n {vddl} 1020.1n 0 1021n 0 1021.1n {vddl}
++ 1041n {vddl} 1041.1n 0 1042n 0 1042.1n {vddl} 1045n {vddl} 1045.1n 0 1046n 0 1046.1n {vddl})
 RREQ reqs req 200
 
-* lines under test, each ACK loaded by a standard-cell input and bridge
-XDEAD req ackdead rail 0 dbias delay_line load_um={load_dead}
-XBLANK req ackblank rail 0 dbias delay_line load_um={load_blank}
-CDEAD ackdead 0 8f
-CBLANK ackblank 0 8f
+* load each ACK as DACK and BACK in the top
+XDEAD req ackdead raildead 0 dbias delay_line load_um={load_dead}
+XBLANK req ackblank railblank 0 dbias delay_line load_um={load_blank}
+CDEAD ackdead 0 9f
+CBLANK ackblank 0 11f
 
 .control
 set num_threads=1
-save v(req) v(ackdead) v(ackblank) i(vl)
-tran 10p 3.2u
+save v(req) v(ackdead) v(ackblank) i(vdead) i(vblank)
+tran 10p 1200n 0 50p
 echo "delay_line: transient done"
 let half = vddl/2
 
-* rising-edge delays, second pulse
-meas tran treq when v(req)=$&half rise=2
-meas tran tdead when v(ackdead)=$&half rise=2
-meas tran tblank when v(ackblank)=$&half rise=2
-let dead_ns = (tdead - treq)*1e9
-let blank_ns = (tblank - treq)*1e9
-echo "dead_ns = $&dead_ns"
-echo "blank_ns = $&blank_ns"
+* find the request edges at the line input
+let req_rise = vector(4)
+let req_fall = vector(2)
+foreach edge 1 2 3 4
+  let crossing = -1
+  meas tran crossing when v(req)=$&half rise=$edge > /dev/null
+  let req_rise[$edge - 1] = crossing
+end
+foreach edge 1 2
+  let crossing = -1
+  meas tran crossing when v(req)=$&half fall=$edge > /dev/null
+  let req_fall[$edge - 1] = crossing
+end
 
-* falling-edge delays
-meas tran treqf when v(req)=$&half fall=2
-meas tran tdeadf when v(ackdead)=$&half fall=2
-meas tran tblankf when v(ackblank)=$&half fall=2
-let dead_fall_ns = (tdeadf - treqf)*1e9
-let blank_fall_ns = (tblankf - treqf)*1e9
-echo "dead_fall_ns = $&dead_fall_ns"
-echo "blank_fall_ns = $&blank_fall_ns"
+* Take each acknowledge edge as the first crossing after its request edge. A missing crossing
+* keeps the value -1 and becomes a delay of 999 ns.
+foreach line dead blank
+  let rise_ns = vector(4)
+  foreach edge 1 2 4
+    let crossing = -1
+    let start = req_rise[$edge - 1]
+    meas tran crossing when v(ack{$line})=$&half rise=1 td=$&start > /dev/null
+    if crossing < 0
+      let rise_ns[$edge - 1] = 999
+    else
+      let rise_ns[$edge - 1] = (crossing - start)*1e9
+    end
+  end
+  let fall_ns = vector(2)
+  foreach edge 1 2
+    let crossing = -1
+    let start = req_fall[$edge - 1]
+    meas tran crossing when v(ack{$line})=$&half fall=1 td=$&start > /dev/null
+    if crossing < 0
+      let fall_ns[$edge - 1] = 999
+    else
+      let fall_ns[$edge - 1] = (crossing - start)*1e9
+    end
+  end
+  let long_ns = rise_ns[0]
+  let after_long_ns = rise_ns[1]
+  let after_short_ns = rise_ns[3]
+  let gaps = vector(2)
+  let gaps[0] = after_long_ns
+  let gaps[1] = after_short_ns
+  let gap_ns = vecmin(gaps)
+  let gap_pct = 100*gap_ns/long_ns
+  let worst_fall_ns = vecmax(fall_ns)
+  echo "{$line}_long_ns = $&long_ns"
+  echo "{$line}_gap_after_long_ns = $&after_long_ns"
+  echo "{$line}_gap_after_short_ns = $&after_short_ns"
+  echo "{$line}_gap_ns = $&gap_ns"
+  echo "{$line}_gap_pct = $&gap_pct"
+  echo "{$line}_fall_ns = $&worst_fall_ns"
+end
 
-* static current from VDDL, both lines, REQ low
-meas tran ivddl avg i(vl) from=2u to=3u
-let ivddl_ua = -ivddl*1e6
-echo "ivddl_ua = $&ivddl_ua"
+* Take the static current of each line with REQ low and with REQ high. A missing average
+* keeps the value 1 A.
+let total = 0
+foreach line dead blank
+  let static = vector(2)
+  let ilow = 1
+  let ihigh = 1
+  meas tran ilow avg i(v{$line}) from=500n to=1000n > /dev/null
+  meas tran ihigh avg i(v{$line}) from=1150n to=1200n > /dev/null
+  let static[0] = abs(ilow)
+  let static[1] = abs(ihigh)
+  let line_ua = vecmax(static)*1e6
+  let total = total + line_ua
+  echo "ivddl_{$line}_ua = $&line_ua"
+end
+echo "ivddl_ua = $&total"
 .endc
 .end

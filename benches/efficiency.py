@@ -3,13 +3,12 @@
 import os
 import subprocess
 import sys
-import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 RUN_US = 40
-START_US = 2
+START_US = 2.5
 VREF = 1.2
 ILOAD = 20e-3
 
@@ -33,10 +32,10 @@ def write_deck(root, folder):
         handle.write(".param heavy=1 en=1\nVref ref_src 0 {vref/4}\n")
         handle.write(board)
         handle.write(".control\nset num_threads=1\nset filetype=binary\n")
-        handle.write("save v(VOUT) v(LX2) v(VIN) v(VDDL) v(xdut.vmax) v(xdut.g3) v(xdut.g4n) v(xdut.g4p) v(ref_src) "
+        handle.write("save v(VOUT) v(LX1) v(LX2) v(VIN) v(VDDL) v(xdut.vmax) v(xdut.g3) v(xdut.g4n) v(xdut.g4p) v(ref_src) "
                      + " ".join(f"v(xdut.st_{state})" for state in measure.STATES)
                      + " i(lcoil) i(vin_meter) i(vddl_meter)\n")
-        handle.write(f"tran 0.2n {START_US + RUN_US}u 0 0.5n\nwrite wave.raw\n.endc\n.end\n")
+        handle.write(f"tran 1n {START_US + RUN_US}u 0 2n\nrusage time\nwrite wave.raw\n.endc\n.end\n")
     return deck
 
 
@@ -46,20 +45,17 @@ def main():
     vddl = float(required("SIGNOFF_VDDL"))
     deck = write_deck(root, folder)
     print(f"efficiency.py: running {RUN_US} us transient in {folder}", file=sys.stderr)
-    started = time.process_time()
-    with open(os.path.join(folder, "efficiency.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    cpu = time.process_time() - started
-    child = os.times()
-    cpu_seconds = child.children_user + child.children_system
+    log = os.path.join(folder, "efficiency.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         sys.exit(f"efficiency.py: ngspice exited with {result.returncode}, see efficiency.log")
     try:
         waves = measure.read_raw(os.path.join(folder, "wave.raw"))
         figures = measure.bench_figures("efficiency", waves, vddl, iload=ILOAD, start=START_US * 1e-6)
+        figures["cpu_s_per_us"] = measure.cpu_per_us(log, waves["time"][-1])
     except measure.MeasureError as error:
         sys.exit(f"efficiency.py: {error}")
-    figures["cpu_s_per_us"] = (cpu_seconds + cpu) / (START_US + RUN_US)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -2,16 +2,28 @@
 """Converter figures from an ngspice transient"""
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
 
 STATES = ("idle", "chgl", "ltoc", "ltov", "ctol", "disl")
 LOGIC_THRESHOLD = 0.5        # share of VDDL for a state signal
-BLANK_NS = 10.0              # blank delay at tt
-STALE_CURRENT_A = 0.02       # coil current that a stale exit must not leave behind
+PEAK_A = {"heavy": 0.12, "light": 0.04}
+SHORT_CHARGE = 0.6           # a ChgL that ends below this share of the peak is stale
+FAR_FROM_ZERO = 0.25         # an exit at zero current beyond this share of the peak is stale
 BAND_V = 0.05                # step settling band
-RELEASE_S = 2e-6             # board.inc presets the output until t_release
+RELEASE_S = 2.5e-6           # board.inc presets the output until t_release
+
+# Bench conditions: range, reference step (from, to, time) and the span of the mean output
+BENCHES = {
+    "efficiency": {"range": "heavy"},
+    "step": {"range": "heavy", "step": (0.9, 3.0)},
+    "downstep": {"range": "heavy", "step": (3.0, 1.2)},
+    "ripple": {"range": "light"},
+    "track": {"range": "heavy", "mean": (4e-6, 10e-6)},
+    "light": {"range": "light", "mean": (4e-6, 10e-6)},
+}
 
 
 class MeasureError(Exception):
@@ -129,24 +141,56 @@ def state_entries(waves, vddl, after):
     return counts
 
 
-def stale_exits(waves, vddl, after=0.0, blank_ns=BLANK_NS):
-    """Exits of LtoC, LtoV or DisL within blank plus 5 ns with coil current left, after a time."""
+def state_spans(waves, vddl, state):
+    """Start and end of every stay in a state, with the state that follows."""
+    time = wave(waves, "time")
+    signal = wave(waves, f"v(xdut.st_{state})")
+    starts = rising_edges(time, signal, LOGIC_THRESHOLD * vddl)
+    spans = []
+    for stop in falling_edges(time, signal, LOGIC_THRESHOLD * vddl):
+        earlier = starts[starts < stop]
+        if earlier.size == 0:
+            continue
+        following = None
+        for other in STATES:
+            if other != state and np.interp(stop, time, wave(waves, f"v(xdut.st_{other})")) > LOGIC_THRESHOLD * vddl:
+                following = other
+        spans.append((float(earlier[-1]), float(stop), following))
+    return spans
+
+
+def stale_exits(waves, vddl, peak, after=0.0):
+    """ChgL ended well short of the peak, or LtoC, LtoV, DisL ended well away from zero, after a time."""
     time = wave(waves, "time")
     coil = wave(waves, "i(lcoil)")
     count = 0
-    for state in ("ltoc", "ltov", "disl"):
-        signal = wave(waves, f"v(xdut.st_{state})")
-        starts = rising_edges(time, signal, LOGIC_THRESHOLD * vddl)
-        for stop in falling_edges(time, signal, LOGIC_THRESHOLD * vddl):
+    for state in ("chgl", "ltoc", "ltov", "disl"):
+        for _, stop, following in state_spans(waves, vddl, state):
             if stop < after:
                 continue
-            earlier = starts[starts < stop]
-            if earlier.size == 0:
+            current = float(np.interp(stop, time, coil))
+            if state == "chgl":
+                count += current < SHORT_CHARGE * peak
+            elif state == "ltoc" and following == "ltov":
                 continue
-            if stop - earlier[-1] < (blank_ns + 5.0) * 1e-9:
-                if abs(np.interp(stop, time, coil)) > STALE_CURRENT_A:
-                    count += 1
-    return count
+            else:
+                count += abs(current) > FAR_FROM_ZERO * peak
+    return int(count)
+
+
+def shortest_state(waves, vddl, after=0.0):
+    """Shortest stay in any state but Idle after a time, in seconds, or None."""
+    durations = [stop - start for state in STATES[1:] for start, stop, _ in state_spans(waves, vddl, state)
+                 if start >= after]
+    return min(durations) if durations else None
+
+
+def exit_currents(waves, vddl, state, after=0.0):
+    """Coil current at every exit from a state after a time."""
+    time = wave(waves, "time")
+    coil = wave(waves, "i(lcoil)")
+    return np.array([np.interp(stop, time, coil) for _, stop, _ in state_spans(waves, vddl, state)
+                     if stop >= after])
 
 
 def stress(waves):
@@ -155,6 +199,30 @@ def stress(waves):
     vmax = wave(waves, "v(xdut.vmax)")
     rail = np.maximum(wave(waves, "v(vin)"), wave(waves, "v(vout)"))
     return float(lx2.max()), float((vmax - rail).max())
+
+
+def switch_nodes(waves):
+    """Extremes of LX1 and LX2, the worst drain-source voltage of M1 to M5, and the excursion beyond the rails."""
+    lx1 = wave(waves, "v(lx1)")
+    lx2 = wave(waves, "v(lx2)")
+    vin = wave(waves, "v(vin)")
+    vout = wave(waves, "v(vout)")
+    drain_source = np.max(np.abs(np.vstack([vin - lx1, lx1, lx2, lx2 - vout, lx2 - vin])), axis=0)
+    beyond = np.maximum(np.maximum(lx1, lx2) - np.maximum(vin, vout), -np.minimum(lx1, lx2))
+    return {"lx1_min_v": float(lx1.min()), "lx1_max_v": float(lx1.max()),
+            "lx2_min_v": float(lx2.min()), "lx2_max_v": float(lx2.max()),
+            "vds_max_v": float(drain_source.max()), "lx_beyond_v": float(beyond.max())}
+
+
+def cpu_per_us(log_path, simulated):
+    """CPU seconds of the analysis per simulated microsecond, from an ngspice log with rusage time."""
+    if not os.path.exists(log_path):
+        raise MeasureError(f"{log_path} is missing")
+    with open(log_path, errors="replace") as handle:
+        found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", handle.read())
+    if not found:
+        raise MeasureError(f"{log_path} holds no analysis time")
+    return float(found[-1]) / (simulated * 1e6)
 
 
 def dead_times(waves, after=0.0):
@@ -208,39 +276,58 @@ def efficiency(waves, capacitance, inductance, iload, start=0.0):
     return 100.0 * (energy_out + stored) / energy_in
 
 
-def common_figures(waves, vddl, count_after):
+def common_figures(waves, vddl, peak, count_after):
     lx2_peak, vmax_over = stress(waves)
     figures = {"lx2_peak_v": lx2_peak, "vmax_over_v": vmax_over,
-               "stale_exits": stale_exits(waves, vddl, after=RELEASE_S)}
+               "stale_exits": stale_exits(waves, vddl, peak, after=RELEASE_S)}
+    figures.update(switch_nodes(waves))
+    shortest = shortest_state(waves, vddl, after=RELEASE_S)
+    if shortest is None:
+        raise MeasureError("no state after the release")
+    figures["shortest_state_ns"] = 1e9 * shortest
     for state, count in state_entries(waves, vddl, count_after).items():
         figures[f"entries_{state}"] = count
     return figures
 
 
 def bench_figures(bench, waves, vddl, iload=None, start=0.0):
+    if bench not in BENCHES and bench != "idle":
+        raise MeasureError(f"unknown bench {bench}")
     time = wave(waves, "time")
     vout = wave(waves, "v(vout)")
+    if bench == "idle":
+        supply = wave(waves, "i(vin_meter)") + wave(waves, "i(vddl_meter)")
+        return {"idle_ua": 1e6 * mean_over(time, supply, 3e-6, 6e-6)}
+    condition = BENCHES[bench]
+    peak = PEAK_A[condition["range"]]
     figures = {}
-    if bench == "track":
-        reference = 4.0 * mean_over(time, wave(waves, "v(ref_src)"), 4e-6, 10e-6)
-        figures["error_mv"] = 1000.0 * abs(mean_over(time, vout, 4e-6, 10e-6) - reference)
-        figures["vout_mean_v"] = mean_over(time, vout, 4e-6, 10e-6)
-        figures.update(common_figures(waves, vddl, 4e-6))
-    elif bench == "step":
+    count_after = RELEASE_S
+    if "mean" in condition:
+        first, last = condition["mean"]
+        reference = 4.0 * mean_over(time, wave(waves, "v(ref_src)"), first, last)
+        figures["error_mv"] = 1000.0 * abs(mean_over(time, vout, first, last) - reference)
+        figures["vout_mean_v"] = mean_over(time, vout, first, last)
+        count_after = first
+    elif "step" in condition:
+        before, after = condition["step"]
         reference = 4.0 * wave(waves, "v(ref_src)")
-        crossing = rising_edges(time, reference, 1.95)
+        middle = 0.5 * (before + after)
+        crossing = (rising_edges if after > before else falling_edges)(time, reference, middle)
         if crossing.size != 1:
             raise MeasureError("expected one reference step")
         target = float(reference[-1])
+        if abs(target - after) > 0.01:
+            raise MeasureError(f"reference ends at {target:.3f} V, not {after} V")
         settled = settle_time(time, vout, target, BAND_V, float(crossing[0]))
         figures["settle_us"] = 999.0 if settled is None else settled * 1e6
-        figures.update(common_figures(waves, vddl, RELEASE_S))
+        if bench == "downstep":
+            ends = exit_currents(waves, vddl, "disl", after=float(crossing[0]))
+            if ends.size == 0:
+                raise MeasureError("no DisL after the step")
+            figures["disl_end_ma"] = 1e3 * float(np.abs(ends).max())
     elif bench == "ripple":
         figures["ripple_mvpp"] = 1000.0 * peak_to_peak(time, vout, 10e-6, 30e-6)
-        figures.update(common_figures(waves, vddl, 10e-6))
-    elif bench == "idle":
-        supply = wave(waves, "i(vin_meter)") + wave(waves, "i(vddl_meter)")
-        figures["idle_ua"] = 1e6 * mean_over(time, supply, 2e-6, 6e-6)
+        count_after = 10e-6
     elif bench == "efficiency":
         if iload is None:
             raise MeasureError("efficiency needs the load current")
@@ -250,9 +337,8 @@ def bench_figures(bench, waves, vddl, iload=None, start=0.0):
         figures["dead_min_ns"] = 1e9 * float(deads.min())
         figures["dead_max_ns"] = 1e9 * float(deads.max())
         figures["vout_mean_v"] = mean_over(time, vout, start + 10e-6, time[-1])
-        figures.update(common_figures(waves, vddl, start + 10e-6))
-    else:
-        raise MeasureError(f"unknown bench {bench}")
+        count_after = start + 10e-6
+    figures.update(common_figures(waves, vddl, peak, count_after))
     return figures
 
 
@@ -261,13 +347,18 @@ def main(argv=None):
     parser.add_argument("bench")
     parser.add_argument("--raw", default=None, help="raw file (default: wave.raw in $SIGNOFF_DIR)")
     parser.add_argument("--vddl", type=float, default=None)
+    parser.add_argument("--log", default=None, help="ngspice log (default: run.log beside the raw file)")
     args = parser.parse_args(argv)
     raw = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wave.raw")
     vddl = args.vddl if args.vddl is not None else float(os.environ.get("SIGNOFF_VDDL", "nan"))
     try:
         if not np.isfinite(vddl):
             raise MeasureError("VDDL is unknown")
-        figures = bench_figures(args.bench, read_raw(raw), vddl)
+        waves = read_raw(raw)
+        figures = bench_figures(args.bench, waves, vddl)
+        if args.bench != "idle":
+            log = args.log or os.path.join(os.path.dirname(raw), "run.log")
+            figures["cpu_s_per_us"] = cpu_per_us(log, waves["time"][-1])
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1

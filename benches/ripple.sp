@@ -6,8 +6,9 @@ Vref ref_src 0 0.3
 .control
 set num_threads=1
 set filetype=binary
-save v(VOUT) v(LX2) v(VIN) v(xdut.vmax) v(ref_src) v(xdut.st_idle) v(xdut.st_chgl) v(xdut.st_ltoc) v(xdut.st_ltov) v(xdut.st_ctol) v(xdut.st_disl) i(lcoil)
-tran 0.2n 30u 0 0.5n
+save v(VOUT) v(LX1) v(LX2) v(VIN) v(xdut.vmax) v(ref_src) v(xdut.st_idle) v(xdut.st_chgl) v(xdut.st_ltoc) v(xdut.st_ltov) v(xdut.st_ctol) v(xdut.st_disl) i(lcoil)
+tran 1n 30u 0 2n
+rusage time
 write wave.raw
 .endc
 .end

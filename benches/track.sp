@@ -7,8 +7,9 @@ Vref ref_src 0 {vref/4}
 .control
 set num_threads=1
 set filetype=binary
-save v(VOUT) v(LX2) v(VIN) v(xdut.vmax) v(ref_src) v(xdut.st_idle) v(xdut.st_chgl) v(xdut.st_ltoc) v(xdut.st_ltov) v(xdut.st_ctol) v(xdut.st_disl) i(lcoil) i(vin_meter) i(vddl_meter)
-tran 0.2n 10u 0 0.5n
+save v(VOUT) v(LX1) v(LX2) v(VIN) v(xdut.vmax) v(ref_src) v(xdut.st_idle) v(xdut.st_chgl) v(xdut.st_ltoc) v(xdut.st_ltov) v(xdut.st_ctol) v(xdut.st_disl) i(lcoil) i(vin_meter) i(vddl_meter)
+tran 1n 10u 0 2n
+rusage time
 write wave.raw
 .endc
 .end

@@ -15,7 +15,7 @@ Vddl VDDL 0 {vddl}
 Xbias VIN 0 BIASN BIASP bias
 Xiref VIN 0 IREF DBIAS iref
 Xlimit VIN IREF REPH REPL SELH 0 HEAVY REFH REFL 0 limit_ref
-Xhs REFH SNSH HSC VIN VDDL 0 BIASN hs_cmp
+Xhs REFH SNSH HSC 0 VIN VDDL 0 BIASN hs_cmp
 Chsc HSC 0 5f
 
 * M1 on, every other switch off, VOUT held at 1.2 V

@@ -1,5 +1,5 @@
 * hs_cmp high-side current comparator
-.subckt hs_cmp INP INN OUT VIN VDDL VSS BIAS
+.subckt hs_cmp INP INN OUT ZERO VIN VDDL VSS BIAS
 
 * tail current
 XT1 tail BIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; unit devices, 20 uA tail
@@ -59,6 +59,13 @@ XHN hn hn VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; unit diode for the hysteresis si
 XHS ht hn VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; matched to XHN
 XHA da OUT ht VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; small switch, only sub-microamp current
 XHB db n1 ht VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; matched to XHA
+
+* Pull the preamp early while ZERO selects the zero reference, so that DisL ends near zero
+* current despite the loop delay
+XZS1 zs1 BIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; three stacked units, about 7 mV early at tt
+XZS2 zs2 BIAS zs1 VSS sg13_hv_nmos w=2u l=2u ng=1 ; stacked unit
+XZS3 zs BIAS zs2 VSS sg13_hv_nmos w=2u l=2u ng=1 ; stacked unit
+XZA da ZERO zs VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; switch only, gate at VIN level
 
 * output inverters
 XN1 n1 x VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 ; small first inverter loads the gain node lightly

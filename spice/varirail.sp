@@ -9,14 +9,14 @@ Xdivider VOUT FB FBH VSS divider
 Xlimit VIN IREF REPH REPL SELH_H SELL_H HEAVY_H REFH REFL VSS limit_ref
 
 * comparators
-Xhs REFH SNSH HSC VIN VDDL VSS BIASN hs_cmp
+Xhs REFH SNSH HSC SELH_HB VIN VDDL VSS BIASN hs_cmp
 Xls SNSL REFL LSC VIN VDDL VSS BIASP ls_cmp
 Xlo REF FB LO VIN VDDL VSS BIASP win_cmp
 Xhi FBH REF HI VIN VDDL VSS BIASP win_cmp
 
 * delay lines
-Xdead DREQ DACK VDDL VSS DBIAS delay_line load_um=1.4
-Xblank BREQ BACK VDDL VSS DBIAS delay_line load_um=8.2
+Xdead DREQ DACK VDDL VSS DBIAS delay_line load_um=1.25
+Xblank BREQ BACK VDDL VSS DBIAS delay_line load_um=9.45
 
 * gate acknowledges for blanking
 Xack1 G1 ACK1 ACK1_UNUSED VDDL VSS gate_ack
@@ -81,7 +81,8 @@ Xdrv4n LS4N G4N VMAX VSS driver_g4n
 Xdrv4p LS4PB G4P VMAX VSS driver_g4p
 Xdrv5 LS5B G5 VMAX VSS driver_g5
 
-* power stage
+* power stage and switching-node clamps
 Xvmax VIN VOUT VMAX PGND vmax_sel
+Xclamp VIN PGND LX1 LX2 VMAX lx_clamp
 Xpower VIN PGND LX1 LX2 VOUT VMAX G1 G2 G3 G4N G4P G5 SNSH SNSL REPH REPL power_stage
 .ends varirail

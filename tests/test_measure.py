@@ -111,16 +111,69 @@ def test_state_entries_after_time():
     assert counts["disl"] == 0
 
 
-def test_stale_exit_counted_only_with_current():
+def test_stale_exit_relative_to_the_range():
     time = np.linspace(0, 2e-6, 200001)
-    spans = [("ltoc", 100e-9, 108e-9), ("ltoc", 500e-9, 700e-9), ("disl", 1000e-9, 1005e-9)]
+    spans = [("chgl", 100e-9, 180e-9), ("ltoc", 180e-9, 400e-9), ("chgl", 500e-9, 520e-9),
+             ("ltoc", 520e-9, 540e-9), ("disl", 1000e-9, 1005e-9)]
     waves = {"time": time}
     waves.update(state_waves(time, spans))
     coil = np.zeros_like(time)
-    coil[(time > 90e-9) & (time < 120e-9)] = 0.1     # short LtoC leaves 100 mA behind
+    coil[(time > 170e-9) & (time < 185e-9)] = 0.12    # full heavy charge
+    coil[(time > 510e-9) & (time < 525e-9)] = 0.02    # ChgL ends at a sixth of the heavy peak
+    coil[(time > 535e-9) & (time < 545e-9)] = 0.012   # LtoC leaves 12 mA behind
     waves["i(lcoil)"] = coil
-    # the long LtoC and the short DisL at zero current are fine
-    assert measure.stale_exits(waves, VDDL) == 1
+    # heavy: only the short ChgL; light: the short ChgL and the 12 mA LtoC exit, and the full charge is fine
+    assert measure.stale_exits(waves, VDDL, 0.12) == 1
+    assert measure.stale_exits(waves, VDDL, 0.04) == 2
+
+
+def test_ltoc_into_ltov_is_not_stale():
+    time = np.linspace(0, 1e-6, 100001)
+    spans = [("ltoc", 100e-9, 200e-9), ("ltov", 199e-9, 300e-9), ("chgl", 400e-9, 420e-9)]
+    waves = {"time": time}
+    waves.update(state_waves(time, spans))
+    coil = np.where((time > 150e-9) & (time < 250e-9), 0.08, 0.0)
+    coil = np.where((time > 410e-9) & (time < 430e-9), 0.1, coil)
+    waves["i(lcoil)"] = coil
+    assert measure.stale_exits(waves, VDDL, 0.12) == 0
+    waves["v(xdut.st_ltov)"] = np.zeros_like(time)
+    assert measure.stale_exits(waves, VDDL, 0.12) == 1
+
+
+def test_shortest_state_and_exit_currents():
+    time = np.linspace(0, 1e-6, 100001)
+    spans = [("idle", 0, 100e-9), ("ctol", 100e-9, 160e-9), ("disl", 160e-9, 167e-9), ("ctol", 167e-9, 300e-9),
+             ("disl", 300e-9, 400e-9)]
+    waves = {"time": time}
+    waves.update(state_waves(time, spans))
+    waves["i(lcoil)"] = np.where(time < 200e-9, 0.015, -0.004)
+    assert measure.shortest_state(waves, VDDL) == pytest.approx(7e-9, abs=2e-11)
+    ends = measure.exit_currents(waves, VDDL, "disl")
+    assert np.allclose(ends, [0.015, -0.004])
+
+
+def test_switch_nodes_pick_the_worst_in_both_orders():
+    time = np.linspace(0, 1e-6, 4)
+    for lx1, lx2 in (([2.8, -0.4, 0.0, 0.1], [0.0, 3.3, 1.2, 1.3]), ([-0.4, 2.8, 0.1, 0.0], [3.3, 0.0, 1.3, 1.2])):
+        waves = {"time": time, "v(lx1)": np.array(lx1), "v(lx2)": np.array(lx2),
+                 "v(vin)": np.full(4, 2.8), "v(vout)": np.full(4, 1.2)}
+        figures = measure.switch_nodes(waves)
+        assert figures["lx1_min_v"] == pytest.approx(-0.4)
+        assert figures["lx2_max_v"] == pytest.approx(3.3)
+        # M1 sees 2.8 + 0.4 V, more than M3 at 3.3 V would not be
+        assert figures["vds_max_v"] == pytest.approx(3.3)
+        assert figures["lx_beyond_v"] == pytest.approx(0.5)
+
+
+def test_cpu_per_us_reads_the_last_analysis_time(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 3.0\nmore\nTotal analysis time (seconds) = 120.5\n")
+    assert measure.cpu_per_us(str(log), 10e-6) == pytest.approx(12.05)
+    log.write_text("no timing here\n")
+    with pytest.raises(measure.MeasureError):
+        measure.cpu_per_us(str(log), 10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.cpu_per_us(str(tmp_path / "none.log"), 10e-6)
 
 
 def test_stress_picks_the_worst_in_both_orders():
@@ -170,8 +223,9 @@ def test_efficiency_counts_stored_energy_with_its_sign():
 
 def test_track_error_is_absolute(tmp_path):
     time = np.linspace(0, 10e-6, 10001)
-    spans = [("idle", 0, 10e-6)]
-    base = {"time": time, "v(ref_src)": np.full_like(time, 3.3 / 4), "v(lx2)": np.zeros_like(time),
+    spans = [("idle", 0, 5e-6), ("chgl", 5e-6, 5.1e-6), ("ltoc", 5.1e-6, 5.3e-6), ("idle", 5.3e-6, 10e-6)]
+    base = {"time": time, "v(ref_src)": np.full_like(time, 3.3 / 4), "v(lx1)": np.zeros_like(time),
+            "v(lx2)": np.zeros_like(time),
             "v(vin)": np.full_like(time, 2.8), "v(xdut.vmax)": np.full_like(time, 3.3),
             "i(lcoil)": np.zeros_like(time)}
     base.update(state_waves(time, spans))
@@ -233,5 +287,46 @@ def test_stale_exit_before_the_release_is_not_counted():
     waves = {"time": time}
     waves.update(state_waves(time, spans))
     waves["i(lcoil)"] = np.full_like(time, 0.05)
-    assert measure.stale_exits(waves, VDDL) == 2
-    assert measure.stale_exits(waves, VDDL, after=2e-6) == 1
+    assert measure.stale_exits(waves, VDDL, 0.12) == 2
+    assert measure.stale_exits(waves, VDDL, 0.12, after=2e-6) == 1
+
+
+def converter_waves(time, vout, reference, spans, coil):
+    waves = {"time": time, "v(vout)": vout, "v(ref_src)": reference / 4.0, "v(lx1)": np.zeros_like(time),
+             "v(lx2)": np.zeros_like(time), "v(vin)": np.full_like(time, 2.8),
+             "v(xdut.vmax)": np.full_like(time, 3.0), "i(lcoil)": coil}
+    waves.update(state_waves(time, spans))
+    return waves
+
+
+def test_downstep_settles_and_reports_the_disl_exit():
+    time = np.linspace(0, 25e-6, 250001)
+    reference = np.where(time < 3e-6, 3.0, 1.2)
+    vout = np.where(time < 3e-6, 3.0, np.maximum(1.2, 3.0 - 0.2e6 * (time - 3e-6)))
+    spans = [("idle", 0, 3e-6), ("ctol", 3e-6, 3.2e-6), ("disl", 3.2e-6, 3.3e-6), ("idle", 3.3e-6, 25e-6)]
+    coil = np.where((time > 3.29e-6) & (time < 3.31e-6), -0.006, 0.0)
+    figures = measure.bench_figures("downstep", converter_waves(time, vout, reference, spans, coil), VDDL)
+    # 1.8 V at 0.2 V/us reaches the 50 mV band 8.75 us after the step
+    assert figures["settle_us"] == pytest.approx(8.75, abs=0.01)
+    assert figures["disl_end_ma"] == pytest.approx(6.0)
+
+
+def test_downstep_without_disl_fails():
+    time = np.linspace(0, 25e-6, 25001)
+    reference = np.where(time < 3e-6, 3.0, 1.2)
+    spans = [("idle", 0, 3e-6), ("ctol", 3e-6, 25e-6)]
+    waves = converter_waves(time, np.full_like(time, 1.2), reference, spans, np.zeros_like(time))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_figures("downstep", waves, VDDL)
+
+
+def test_light_bench_uses_the_light_peak():
+    time = np.linspace(0, 10e-6, 100001)
+    spans = [("idle", 0, 5e-6), ("chgl", 5e-6, 5.03e-6), ("ltoc", 5.03e-6, 5.1e-6), ("idle", 5.1e-6, 10e-6)]
+    coil = np.where((time > 5.02e-6) & (time < 5.04e-6), 0.03, 0.0)
+    waves = converter_waves(time, np.full_like(time, 1.17), np.full_like(time, 1.2), spans, coil)
+    figures = measure.bench_figures("light", waves, VDDL)
+    assert figures["error_mv"] == pytest.approx(30.0)
+    assert figures["stale_exits"] == 0
+    # the same 30 mA charge is stale in the heavy range
+    assert measure.bench_figures("track", waves, VDDL)["stale_exits"] == 1
