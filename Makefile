@@ -4,14 +4,16 @@ PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
 CELLS := $(KIT)/libs.ref/sg13g2_stdcell
 PYTHON ?= python3
+# The layout script needs the klayout module, which $PYTHON_EXE has on the chip image
+PYTHON_EXE_OR := $(or $(PYTHON_EXE),$(PYTHON))
 export TMPDIR ?= /tmp
 
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl test signoff check tt blocks pending clean
+.PHONY: all deps rtl layout test signoff check tt blocks pending clean
 
-all: rtl
+all: rtl layout
 
 # Python packages of the benches and tests, installed where missing
 deps:
@@ -20,6 +22,8 @@ deps:
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check "numpy>=1.26" "pytest>=7" || \
 		{ echo "deps: numpy and pytest are needed and pip could not install them"; exit 1; }; }
 	@$(PYTHON) -c "import numpy, pytest" || { echo "deps: numpy or pytest still missing"; exit 1; }
+	@$(PYTHON_EXE_OR) -c "import klayout.db" 2>/dev/null || { \
+		echo "deps: the layout needs the klayout module in $(PYTHON_EXE_OR) (pip install klayout)"; exit 1; }
 
 rtl: build/rtl/afsm_cosim
 
@@ -37,12 +41,28 @@ build/rtl/afsm_cosim: rtl/afsm_cosim.v build/rtl/afsm_mapped.v build/rtl/sg13g2_
 	iverilog -g2012 -o $@ -s afsm_cosim rtl/afsm_cosim.v build/rtl/afsm_mapped.v \
 		build/rtl/sg13g2_cells.v $(CELLS)/verilog/sg13g2_udp.v
 
+# Drawn core: GDS from the klayout.db script, Magic's extraction through signoff, fingers merged
+LAYOUT_CELLS := power_stage vmax_sel level_shift driver_g1 driver_g2 driver_g3 driver_g4n driver_g4p driver_g5
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+LAYOUT_MERGED := $(LAYOUT_CELLS:%=build/extracted/%_merged.spice)
+
+layout: deps $(LAYOUT_MERGED)
+
+$(LAYOUT_GDS) &: layout/core.py
+	$(PYTHON_EXE_OR) layout/core.py
+
+build/extracted/%.spice: build/layout/%.gds signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
+build/extracted/%_merged.spice: build/extracted/%.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
+
 # Project tests
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
 # Converter benches at the typical corner
-tt: deps rtl
+tt: deps rtl layout
 	for bench in track efficiency step downstep ripple light idle startup trip; do \
 		signoff sim signoff/varirail.toml $$bench --corner tt || exit 1; \
 	done
@@ -62,8 +82,12 @@ blocks: build/blocks.toml
 	for bench in $(BLOCK_BENCHES); do signoff sim build/blocks.toml $$bench --corner tt || exit 1; done
 
 # Whole sign-off on every configuration
-signoff: rtl
-	status=0; for config in $(RUN_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+signoff: rtl layout
+	status=0; for config in $(RUN_CONFIGS); do signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+		pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(RUN_CONFIGS); do echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # Everything that CI runs
 check: rtl test

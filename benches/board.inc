@@ -15,9 +15,9 @@ Vddl_meter vddl_src VDDL 0
 * reference at one quarter through 1 kOhm
 Rref ref_src REF 1k
 
-* logic pins follow the logic rail, through 1 kOhm
-Eheavy heavy_src 0 vddl_src 0 {heavy}
-Een en_src 0 vddl_src 0 {en}
+* logic pins rise once the logic rail is up, through 1 kOhm
+Vheavy heavy_src 0 pwl(0 0 1.9u 0 2u {heavy*vddl})
+Ven en_src 0 pwl(0 0 1.9u 0 2u {en*vddl})
 Rheavy heavy_src HEAVY 1k
 Ren en_src EN 1k
 
@@ -46,6 +46,5 @@ XDUT VIN 0 0 VDDL LX1 LX2 VOUT REF HEAVY EN varirail
 .model afsm_dac dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise=100p t_fall=100p
 
 * A 10 GOhm shunt on every node gives floating switch nodes and switched-off mirrors a DC path,
-* so the operating point converges at ss_cold; it adds well under 1 uA in all. abstol of 1 nA and
-* chgtol of 0.1 fC cut the CPU time by a quarter and move pulse timing and peak current by under 1%.
-.options method=gear reltol=1e-3 abstol=1e-9 chgtol=1e-13 vntol=1e-5 itl4=100 xtrtol=7 rshunt=1e10
+* so the operating point converges at ss_cold; it adds well under 1 uA in all
+.options method=gear reltol=1e-3 abstol=1e-9 gmin=1e-11 vntol=1e-5 itl4=100 xtrtol=7 rshunt=1e10

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Efficiency bench: 40 us transistor run at 1.2 V, 20 mA, heavy range"""
 import os
+import re
 import subprocess
 import sys
 
@@ -20,14 +21,33 @@ def required(name):
     return value
 
 
-def write_deck(root, folder):
+def schematic_netlist(root, netlist, folder):
+    """Copy of the netlist with every cell of the project as its schematic, in place of an extraction."""
+    with open(netlist) as handle:
+        text = handle.read()
+    for name in re.findall(r"^\.subckt\s+(\S+)", text, flags=re.M | re.I):
+        source = os.path.join(root, "spice", f"{name}.sp")
+        if os.path.exists(source):
+            with open(source) as handle:
+                schematic = handle.read()
+            pattern = re.compile(r"^\.subckt\s+%s\s.*?^\.ends[^\n]*\n" % re.escape(name), flags=re.M | re.S | re.I)
+            text, count = pattern.subn(lambda _: schematic + "\n", text, count=1)
+            if count != 1:
+                sys.exit(f"efficiency.py: no end to the subcircuit {name} in {netlist}")
+    copy = os.path.join(folder, "cells_schematic.spice")
+    with open(copy, "w") as handle:
+        handle.write(text)
+    return copy
+
+
+def write_deck(root, folder, netlist):
     with open(os.path.join(root, "benches", "board.inc")) as handle:
         board = handle.read().replace("$ROOT", root).replace(".include spice/", f".include {root}/spice/")
     deck = os.path.join(folder, "efficiency.sp")
     with open(deck, "w") as handle:
         handle.write("Varirail efficiency, 1.2 V out, 20 mA, heavy range\n")
         handle.write(f".include {required('SIGNOFF_HEADER')}\n")
-        handle.write(f".include {required('SIGNOFF_NETLIST')}\n")
+        handle.write(f".include {netlist}\n")
         handle.write(f".param vin_v={{vdd}} iload={ILOAD} vout_start={VREF} vref={VREF}\n")
         handle.write(".param heavy=1 en=1\nVref ref_src 0 {vref/4}\n")
         handle.write(board)
@@ -39,25 +59,47 @@ def write_deck(root, folder):
     return deck
 
 
+def figures_of(folder, vddl):
+    waves = measure.read_raw(os.path.join(folder, "wave.raw"))
+    figures = measure.bench_figures("efficiency", waves, vddl, iload=ILOAD, start=START_US * 1e-6)
+    figures["cpu_s_per_us"] = measure.cpu_per_us(os.path.join(folder, "efficiency.log"), waves["time"][-1])
+    return figures
+
+
 def main():
     root = os.getcwd()
-    folder = required("SIGNOFF_DIR")
+    top = required("SIGNOFF_DIR")
     vddl = float(required("SIGNOFF_VDDL"))
-    deck = write_deck(root, folder)
-    print(f"efficiency.py: running {RUN_US} us transient in {folder}", file=sys.stderr)
-    log = os.path.join(folder, "efficiency.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        sys.exit(f"efficiency.py: ngspice exited with {result.returncode}, see efficiency.log")
+    netlist = required("SIGNOFF_NETLIST")
+
+    # Run the netlist as signoff gives it (the drawn core extracted) and its schematic copy side by side
+    views = {"extracted": netlist, "schematic": None}
+    runs = {}
+    for view in views:
+        folder = os.path.join(top, view)
+        os.makedirs(folder, exist_ok=True)
+        cells = views[view] or schematic_netlist(root, netlist, folder)
+        deck = write_deck(root, folder, cells)
+        print(f"efficiency.py: running {RUN_US} us transient of the {view} view in {folder}", file=sys.stderr)
+        log = open(os.path.join(folder, "efficiency.log"), "w")
+        runs[view] = (subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log)
+    failed = []
+    for view, (process, log) in runs.items():
+        if process.wait() != 0:
+            failed.append(f"{view} (exit {process.returncode}, see {view}/efficiency.log)")
+        log.close()
+    if failed:
+        sys.exit("efficiency.py: ngspice failed for " + ", ".join(failed))
+
     try:
-        waves = measure.read_raw(os.path.join(folder, "wave.raw"))
-        figures = measure.bench_figures("efficiency", waves, vddl, iload=ILOAD, start=START_US * 1e-6)
-        figures["cpu_s_per_us"] = measure.cpu_per_us(log, waves["time"][-1])
+        extracted = figures_of(os.path.join(top, "extracted"), vddl)
+        schematic = figures_of(os.path.join(top, "schematic"), vddl)
     except measure.MeasureError as error:
         sys.exit(f"efficiency.py: {error}")
-    for name, value in figures.items():
+    for name, value in extracted.items():
         print(f"{name} = {value:.6g}")
+    for name in ("eta_pct", "dead_min_ns", "dead_max_ns", "stale_exits", "vds_max_v", "cpu_s_per_us"):
+        print(f"schematic_{name} = {schematic[name]:.6g}")
 
 
 if __name__ == "__main__":

@@ -330,3 +330,21 @@ def test_light_bench_uses_the_light_peak():
     assert figures["stale_exits"] == 0
     # the same 30 mA charge is stale in the heavy range
     assert measure.bench_figures("track", waves, VDDL)["stale_exits"] == 1
+
+
+def test_schematic_copy_replaces_extracted_cells(tmp_path, monkeypatch):
+    print("swapping an extracted cell for its schematic")
+    import efficiency
+    root = tmp_path / "root"
+    (root / "spice").mkdir(parents=True)
+    (root / "spice" / "drv.sp").write_text("* drv\n.subckt drv A Y\nXN Y A 0 0 sg13_hv_nmos w=1u l=0.45u\n.ends drv\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* kit\n.subckt inv A Y\nXP Y A 1 1 p\n.ends inv\n"
+                       "* drv, extracted\n.subckt drv A Y\nXM0 Y A 0 0 sg13_hv_nmos w=1u l=0.45u ng=1\nCw0 A Y 1f\n.ends drv\n")
+    copy = efficiency.schematic_netlist(str(root), str(netlist), str(tmp_path))
+    text = open(copy).read()
+    assert "Cw0" not in text and "XN Y A 0 0" in text
+    assert ".subckt inv A Y" in text and text.count(".subckt") == 2
+    netlist.write_text(".subckt drv A Y\nXM0 Y A 0 0 n\n")
+    with pytest.raises(SystemExit):
+        efficiency.schematic_netlist(str(root), str(netlist), str(tmp_path))
