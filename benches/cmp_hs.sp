@@ -15,8 +15,8 @@ cbias biasn 0 0.2p
 * reference and sense offsets from VIN
 vref refo 0 pwl(0 -30m 1700n -30m 1702n 0)
 vdiff vid 0 pwl(0 -20m 100n -20m 137.14n 6m 250n 6m 252n 20m 350n 20m 407.14n -20m 500n -20m 502n -15m 1100n 15m 1700n -15m
-+ 1702n 6m 1760n 6m 1762n 2m 1850n 2m 1851n -60m 1950n -60m 1952n -14m 2050n -14m 2051n 60m 2150n 60m 2152n 3m
-+ 2400n 3m 2402n -18m 2650n -18m 2652n -15m 3250n 15m 3850n -15m)
++ 1702n 8m 1760n 8m 1762n 8m 1850n 8m 1851n -60m 1950n -60m 1952n -14m 2050n -14m 2051n 60m 2150n 60m 2152n 8m
++ 2400n 8m 2402n -18m 2650n -18m 2652n -15m 3250n 15m 3850n -15m)
 brefh refh 0 v = v(vin) + v(refo)
 bsnsh snsh 0 v = v(vin) + v(refo) - v(vid)
 rrefh refh inp 1k

@@ -13,9 +13,9 @@ xbias biasp biasp vin vin sg13_hv_pmos w=6u l=2u ng=1
 cbias biasp vin 0.2p
 
 * reference and sense node around ground
-vdiff vid 0 pwl(0 -20m 100n -20m 137.14n 6m 250n 6m 252n 20m 350n 20m 387.14n -6m 500n -6m 1100n 6m 1700n -6m
-+ 1702n 6m 1760n 6m 1762n 2m 1850n 2m 1851n -20m 1950n -20m 1952n -2m 2050n -2m 2051n 20m 2150n 20m 2152n 3m
-+ 2400n 3m 2402n -3m 2650n -3m)
+vdiff vid 0 pwl(0 -20m 100n -20m 137.14n 6m 250n 6m 252n 20m 350n 20m 407.14n -20m 500n -20m 502n -12m 1100n 12m
++ 1700n -12m 1702n 8m 1760n 8m 1762n 8m 1850n 8m 1851n -20m 1950n -20m 1952n -12m 2050n -12m 2051n 20m 2150n 20m
++ 2152n 8m 2400n 8m 2402n -12m 2650n -12m)
 vrefl refl 0 0
 * Centre the steps on the designed zero trip of -2.2 mV; offset_mv still reports the trip point itself.
 bsnsl snsl 0 v = v(vid) - 2.2m

@@ -22,18 +22,22 @@ def required(name):
 
 
 def schematic_netlist(root, netlist, folder):
-    """Copy of the netlist with every cell of the project as its schematic, in place of an extraction."""
+    """Copy of the netlist with every extracted cell (devices marked pre_layout=0) as its schematic."""
     with open(netlist) as handle:
         text = handle.read()
     for name in re.findall(r"^\.subckt\s+(\S+)", text, flags=re.M | re.I):
+        pattern = re.compile(r"^\.subckt\s+%s\s.*?^\.ends[^\n]*\n" % re.escape(name), flags=re.M | re.S | re.I)
+        found = pattern.search(text)
+        if not found:
+            sys.exit(f"efficiency.py: no end to the subcircuit {name} in {netlist}")
+        if "pre_layout=0" not in found.group(0):
+            continue
         source = os.path.join(root, "spice", f"{name}.sp")
-        if os.path.exists(source):
-            with open(source) as handle:
-                schematic = handle.read()
-            pattern = re.compile(r"^\.subckt\s+%s\s.*?^\.ends[^\n]*\n" % re.escape(name), flags=re.M | re.S | re.I)
-            text, count = pattern.subn(lambda _: schematic + "\n", text, count=1)
-            if count != 1:
-                sys.exit(f"efficiency.py: no end to the subcircuit {name} in {netlist}")
+        if not os.path.exists(source):
+            sys.exit(f"efficiency.py: the extracted cell {name} has no schematic {source}")
+        with open(source) as handle:
+            schematic = handle.read()
+        text = text[:found.start()] + schematic + "\n" + text[found.end():]
     copy = os.path.join(folder, "cells_schematic.spice")
     with open(copy, "w") as handle:
         handle.write(text)
@@ -59,10 +63,12 @@ def write_deck(root, folder, netlist):
     return deck
 
 
-def figures_of(folder, vddl):
+def figures_of(folder, vddl, cpu_seconds):
     waves = measure.read_raw(os.path.join(folder, "wave.raw"))
     figures = measure.bench_figures("efficiency", waves, vddl, iload=ILOAD, start=START_US * 1e-6)
-    figures["cpu_s_per_us"] = measure.cpu_per_us(os.path.join(folder, "efficiency.log"), waves["time"][-1])
+    simulated_us = waves["time"][-1] * 1e6
+    figures["analysis_s_per_us"] = measure.analysis_per_us(os.path.join(folder, "efficiency.log"), waves["time"][-1])
+    figures["cpu_s_per_us"] = cpu_seconds / simulated_us
     return figures
 
 
@@ -84,16 +90,20 @@ def main():
         log = open(os.path.join(folder, "efficiency.log"), "w")
         runs[view] = (subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log)
     failed = []
+    cpu = {}
     for view, (process, log) in runs.items():
-        if process.wait() != 0:
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        cpu[view] = usage.ru_utime + usage.ru_stime
+        if process.returncode != 0:
             failed.append(f"{view} (exit {process.returncode}, see {view}/efficiency.log)")
         log.close()
     if failed:
         sys.exit("efficiency.py: ngspice failed for " + ", ".join(failed))
 
     try:
-        extracted = figures_of(os.path.join(top, "extracted"), vddl)
-        schematic = figures_of(os.path.join(top, "schematic"), vddl)
+        extracted = figures_of(os.path.join(top, "extracted"), vddl, cpu["extracted"])
+        schematic = figures_of(os.path.join(top, "schematic"), vddl, cpu["schematic"])
     except measure.MeasureError as error:
         sys.exit(f"efficiency.py: {error}")
     for name, value in extracted.items():

@@ -214,8 +214,10 @@ def switch_nodes(waves):
             "vds_max_v": float(drain_source.max()), "lx_beyond_v": float(beyond.max())}
 
 
-def cpu_per_us(log_path, simulated):
-    """CPU seconds of the analysis per simulated microsecond, from an ngspice log with rusage time."""
+def analysis_per_us(log_path, simulated):
+    """Seconds of ngspice's analysis per simulated microsecond, from its log with rusage time.
+
+    ngspice reports elapsed time here, so the figure equals the CPU time only on an unloaded core."""
     if not os.path.exists(log_path):
         raise MeasureError(f"{log_path} is missing")
     with open(log_path, errors="replace") as handle:
@@ -358,7 +360,7 @@ def main(argv=None):
         figures = bench_figures(args.bench, waves, vddl)
         if args.bench != "idle":
             log = args.log or os.path.join(os.path.dirname(raw), "run.log")
-            figures["cpu_s_per_us"] = cpu_per_us(log, waves["time"][-1])
+            figures["analysis_s_per_us"] = analysis_per_us(log, waves["time"][-1])
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1

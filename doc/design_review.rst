@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases
 by hand and with small event models of the coil and output capacitor. The table keeps every finding that
 survived checking, with its fix and the run that covers it. Findings DR1 to DR9 are from the first review,
-R2.1 to R2.6 from the second. "Pending" names a part of the project that is not built yet and stands in
-``signoff/pending``.
+R2.1 to R2.6 from the second, R3.1 to R3.4 from the runs of the first circuit, and DR10 to DR14 from the
+review of the switching-node clamps and the zones. "Pending" names a part of the project that is not built
+yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -108,3 +109,65 @@ R2.1 to R2.6 from the second. "Pending" names a part of the project that is not 
      - error_mv is the absolute error; settle_us fails unless the output stays in the band to the end
        of the run. The model's figures must follow the same rule.
      - Tests of the measurement code; model rule pending.
+   * - R3.1
+     - The blank delay line recharged its starved node through a 1 um PMOS, so a request 3.6 ns after the
+       last one gave 0.8 ns of blank instead of 10 ns; stale ls_cmp decisions then ended LtoC, and at the
+       top of the light range the pulses shrank until the output fell.
+     - Range short of the specification, blocks ripple at the corners
+     - The delay line charges its ramp from an always-on mirror and resets it through an NMOS scaled with
+       the load, so the delay is the same after a 1 ns gap and after a long one.
+     - delay_line bench with own rows (dead and blank after a 1 ns and a 1 us gap, every corner); light
+       bench (10 mA, 1.2 V, light range) with light_mean; stale_exits of every converter bench now counts
+       short ChgL and LtoC, LtoV or DisL that end away from zero, relative to the range.
+   * - R3.2
+     - DisL ended 13 to 20 mA past zero, and CtoL and DisL then chattered in 5 ns states until the
+       simulation stopped.
+     - The converter cannot follow the reference down
+     - hs_cmp trips early in DisL by a designed offset (ZERO input, a stacked current into one preamp
+       load, about 6 mV at tt) for the loop delay; the blank of the repaired delay line keeps every state
+       longer than its blank plus its dead time.
+     - downstep bench (3.0 to 1.2 V, 2.8 V in, heavy, 10 mA) with own rows downstep_settle,
+       downstep_disl_end, downstep_shortest and stale_downstep; hs_zero_early on the cmp_hs bench.
+   * - R3.3
+     - In every ChgL to LtoC dead time LX1 fell to -1.96 V and LX2 rose to 4.09 V, so M1 saw 4.8 V and M3
+       4.1 V.
+     - Device overstress
+     - lx_clamp, four kit Schottky diodes of 2000 units each at LX1 and LX2 in both directions.
+     - Every converter bench prints the extremes of LX1 and LX2, vds_max_v and lx_beyond_v; own rows
+       vds_* (every power device within 3.3 V up to 3.0 V out) and lx_beyond_track at 3.3 V out; the
+       lx_clamp block bench.
+   * - R3.4
+     - A clean-clone CI took 86 minutes; the light-range ripple at ss_cold and ff_hot did not finish.
+     - Blocks CI
+     - 2 ns maximum step, abstol 1 nA and gmin 10 pS in the converter decks, the preset ramp moved away
+       from the release of por, and the R3.1 repair that ended the chatter of the light range.
+     - Every converter bench prints cpu_s_per_us; the CI minutes are recorded with each run.
+   * - DR10
+     - LX2 had no clamp to ground, so the reverse current of CtoL pulled it near -2 V.
+     - Destructive
+     - The PGND to LX2 Schottky of lx_clamp.
+     - downstep bench (lx2_min_v, vds_max_v) and the lx_clamp bench.
+   * - DR11
+     - A dead time started from an acknowledge that the outgoing gate is off adds the incoming level
+       shifter and driver to it, about 8 ns.
+     - Blocks efficiency
+     - The dead time stays a timed delay (1.25 um line, 1.4 ns), so the incoming chain starts at once. A
+       gate-off interlock at the last stage of the incoming driver was tried and is not in the circuit.
+     - efficiency bench prints the gate dead time, M3 off to M4 on; the interlock stays pending
+       (dead_ack).
+   * - DR12
+     - Direct boost pulses would break the step band.
+     - Blocks step_settle
+     - The direct LtoC is used on demand only.
+     - Belongs to the zones, which are not built yet.
+   * - DR13
+     - Direct boost alone cannot carry 40 mA at 3.3 V from 2.5 V.
+     - Range short of the specification
+     - A valley exit that keeps the coil conducting while LO holds.
+     - Belongs to the zones, which are not built yet.
+   * - DR14
+     - The Schottky drop takes M1 and M3 above 3.3 V at 3.0 V in.
+     - Device overstress over life
+     - Clamps sized for the margin, else cascoded switches.
+     - lx_clamp bench rows clamp_m1_vds to clamp_m5_vds at 3.0 V in: 3.41 to 3.60 V, pending; the cascode
+       is not designed.

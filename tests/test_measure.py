@@ -165,15 +165,15 @@ def test_switch_nodes_pick_the_worst_in_both_orders():
         assert figures["lx_beyond_v"] == pytest.approx(0.5)
 
 
-def test_cpu_per_us_reads_the_last_analysis_time(tmp_path):
+def test_analysis_per_us_reads_the_last_analysis_time(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Total analysis time (seconds) = 3.0\nmore\nTotal analysis time (seconds) = 120.5\n")
-    assert measure.cpu_per_us(str(log), 10e-6) == pytest.approx(12.05)
+    assert measure.analysis_per_us(str(log), 10e-6) == pytest.approx(12.05)
     log.write_text("no timing here\n")
     with pytest.raises(measure.MeasureError):
-        measure.cpu_per_us(str(log), 10e-6)
+        measure.analysis_per_us(str(log), 10e-6)
     with pytest.raises(measure.MeasureError):
-        measure.cpu_per_us(str(tmp_path / "none.log"), 10e-6)
+        measure.analysis_per_us(str(tmp_path / "none.log"), 10e-6)
 
 
 def test_stress_picks_the_worst_in_both_orders():
@@ -339,12 +339,17 @@ def test_schematic_copy_replaces_extracted_cells(tmp_path, monkeypatch):
     (root / "spice").mkdir(parents=True)
     (root / "spice" / "drv.sp").write_text("* drv\n.subckt drv A Y\nXN Y A 0 0 sg13_hv_nmos w=1u l=0.45u\n.ends drv\n")
     netlist = tmp_path / "cells.spice"
+    (root / "spice" / "cmp.sp").write_text("* cmp\n.subckt cmp A Y\nRL A Y VSS rhigh w=1u l=2u\n.ends\n")
     netlist.write_text("* kit\n.subckt inv A Y\nXP Y A 1 1 p\n.ends inv\n"
-                       "* drv, extracted\n.subckt drv A Y\nXM0 Y A 0 0 sg13_hv_nmos w=1u l=0.45u ng=1\nCw0 A Y 1f\n.ends drv\n")
+                       "* cmp as signoff writes it\n.subckt cmp A Y\nXRL A Y 0 rhigh w=1u l=2u\n.ends cmp\n"
+                       "* drv, extracted\n.subckt drv A Y\nXM0 Y A 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 pre_layout=0\n"
+                       "Cw0 A Y 1f\n.ends drv\n")
     copy = efficiency.schematic_netlist(str(root), str(netlist), str(tmp_path))
     text = open(copy).read()
+    # only the extracted cell is swapped, the others stay as signoff wrote them
     assert "Cw0" not in text and "XN Y A 0 0" in text
-    assert ".subckt inv A Y" in text and text.count(".subckt") == 2
-    netlist.write_text(".subckt drv A Y\nXM0 Y A 0 0 n\n")
+    assert "XRL A Y 0 rhigh" in text and "RL A Y VSS" not in text
+    assert ".subckt inv A Y" in text and text.count(".subckt") == 3
+    netlist.write_text(".subckt drv A Y\nXM0 Y A 0 0 n pre_layout=0\n")
     with pytest.raises(SystemExit):
         efficiency.schematic_netlist(str(root), str(netlist), str(tmp_path))

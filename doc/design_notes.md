@@ -56,11 +56,10 @@ range. The trip bench gives 117.9 mA (heavy) and 35.6 mA (light) at the comparat
 **The operating point failed at some corners.** With VIN up and the output preset by `.ic`, the operating point
 of the whole converter has several solutions (bias start-up, the vmax_sel comparator, latches held by OFF) and
 floating switch nodes held only by junction leakage. It failed to NaN at ss_cold with 0.8 and 1.2 V out, and
-after an unrelated change also at tt with 0.8 V out. Every converter bench now starts from all nodes at zero:
-VIN ramps up in 0.5 us, VDDL follows from 0.5 to 0.7 us, and the board presets the output through a switch that
-opens at 2 us, after which the converter holds it. The efficiency bench integrates from 2 us to the end of a
-42 us run. A 10 GOhm shunt on every node (`rshunt`, well under 1 uA in all) stays in, because it also removed
-time-step stalls at switched-off mirror nodes.
+after an unrelated change also at tt with 0.8 V out. Every converter bench now starts from all nodes at zero and
+presets the output from the board through a switch, after which the converter holds it. The present timing is
+given under "Start of the converter benches" below. A 10 GOhm shunt on every node (`rshunt`, well under 1 uA in
+all) stays in, because it also removed time-step stalls at switched-off mirror nodes.
 
 **por never released OFF at ss_cold with 3.0 V in.** Its bias-good sense was a 1u/6u device meant to trip at a
 third of the unit current against a 0.2 uA pull-up. At ss, -20 C and 3.0 V the pull-up won and OFF stayed high.
@@ -71,6 +70,71 @@ The sense device is now a unit device, twenty times the pull-up once the bias ru
 from 0.2542 to 0.2521 of the output, so LO is now 0.83% below the reference (10 mV at 1.2 V, 25 mV at 3.0 V).
 The divider's speed-up capacitor was also returned to the 5.5 um square that matches about 50 fF of comparator
 input. The 6.5 um square that had been left in overshot FB by 17% after a step (divider bench, tt).
+
+## Switching nodes, delay lines and the downward step
+
+**The blank was lost after a short gap (R3.1).** The starved node of the delay line recharged through a 1 um
+PMOS, so a request that came 3.6 ns after the last one fell gave 0.8 ns of blank instead of 10 ns. A stronger
+reset PMOS alone was too weak at 1.1 V and ss_cold, a switched ramp source kicked its own bias by 40 mV for
+about 10 ns, and a cascode on the ramp took the headroom at 1.1 V. The line now charges its ramp upward from an
+always-on 12 uA mirror of DBIAS, resets it through an NMOS whose width grows with the load, and detects the
+trip with a latch held by ACK. The delay after a 1 ns gap is within 1.2% of the delay after a 1 us gap at tt,
+ss_cold, ff_hot and at both temperature crossings (delay_line bench). The dead line uses a 1.25 um load
+(1.42 ns at tt, 1.71 ns at ss_cold, 1.31 ns at ff_hot) and the blank line a 9.45 um load (11.8, 14.7 and
+9.9 ns). The always-on sources draw 28 uA from VDDL for both lines, above the 10 uA a line of the plan.
+
+**With the clamps in and the old delay line, LtoC ended after 4.5 ns on every pulse.** LtoC started 1.5 ns
+after the blank of ChgL fell, the lost blank let the stale "zero" of ls_cmp end it with 115 mA in the coil, and
+ChgL ran a second time. Efficiency fell to 65.7% with 68 stale exits in 40 us (efficiency bench, tt, schematic,
+`signoff sim signoff/varirail.toml efficiency --corner tt`). The repaired delay line removed it: 71.8% and no
+stale exit in the same run after the repair.
+
+**DisL passed zero by 13 to 20 mA (R3.2).** hs_cmp and the logic take about 12 ns, and in DisL the current
+rises at VIN/L. A designed offset was first made by shortening one preamp load resistor of hs_cmp by 10 to 19%,
+which gave -4.4 to -9.7 mV at tt, but the offset grows with temperature (-6.8 mV at ss_cold, -9.7 mV at ff_hot
+for the same resistor) and moves the ChgL trip as well: the light-range trip fell to 28.9 mA at ff_hot (trip
+bench). That was dropped. hs_cmp now has a ZERO input from the select level shifter, and while it is high
+(DisL only) a current of three stacked bias units is drawn from one preamp load, which moves the trip to
+-6.1 mV at tt, -5.4 mV at ss_cold and -7.8 mV at ff_hot (cmp_hs bench, `zero_trip_mv`) and leaves the ChgL
+trip where it was.
+
+**LX1 and LX2 left the rails by up to 2 V in every dead time (R3.3, DR10).** lx_clamp puts four kit Schottky
+diodes of 2000 units at the switching nodes. At 140 mA each drops 0.45 V at tt, 0.48 V at ss_cold and 0.41 V at
+ff_hot, against 1.96 V for the MOS body diodes, and the clamp adds 4.9 pF to each node over a full swing
+(0.13 mW at 1.7 MHz) and 8.5 uA of leakage from VIN at rest (lx_clamp bench). The LX2 current also lifts VMAX
+by 0.1 V through the vmax_sel switch. At 3.0 V in this still leaves M1, M2 and M5 at 3.45 V and M3 at 3.55 V
+(DR14). Holding 0.3 V at -20 C takes 71,000 to 152,000 units a diode (0.4 to 0.9 mm2), and twice the units buy
+only 0.03 V while doubling the leakage, so the 3.3 V rows at 3.0 V in need cascoded switches, which are not
+designed yet.
+
+**The transient stopped in the Schottky clamps.** With a loosened charge tolerance, and later with abstol at
+1 nA, ngspice stopped with "timestep too small" at the PGND to LX1 diode (its kit model carries a parasitic PNP
+and a reverse diode) at 3.6 us of the down-step run and at 18.8 us of the efficiency run. 400 Newton iterations
+a time point and a 10 pS gmin carry both runs through the same points; abstol is back at 0.1 nA.
+
+**A logic pin latched its level shifter during the rise of VDDL.** With HEAVY following the rail, the HEAVY
+level shifter stopped the transient at 1.79 us. HEAVY and EN now rise 0.1 us after VDDL, as logic driven from
+that rail does.
+
+**FB sat 22% high when por released the machine.** The window comparators' input pairs couple the VIN ramp
+into FB, and the divider settles in about 0.4 us, so HI was asserted at the release and CtoL and DisL ran
+against the preset. The benches now ramp VIN in 0.5 us, the preset from 0.5 to 0.8 us and VDDL from 1.6 to
+1.8 us, and release the preset at 2.5 us. The efficiency bench integrates from 2.5 us to 42.5 us.
+
+## Run time
+
+**Where the CPU time goes.** ngspice's own profile of a 5 us efficiency run at tt puts 83% of the time in the
+matrix load, that is the PSP103 evaluation of about 400 hv MOS, and the step is held by the switching edges,
+not by the maximum step. A 2 ns maximum step took 81 s against 105 s for 0.5 ns. Loosening reltol to 2e-3, or
+trap integration, stopped the run at the board node; a charge tolerance of 0.1 fC saved a quarter but stopped
+the run in the clamps. The preset-phase CtoL and DisL chatter cost about 2,400 time points a run and is gone.
+The efficiency bench runs at 14.2 CPU seconds per simulated us at tt on the schematic (efficiency bench, tt).
+
+**The extracted core had a transistor a finger.** Magic's netlist of power_stage holds 17,956 transistors and
+vmax_sel 3,303, and a 1 us transient of the extracted vmax_sel took over 10 minutes. `layout/merge_fingers.py`
+merges fingers with the same nets, model and length into one device, summing width, areas and perimeters, and
+keeps every parasitic capacitor. signoff then checks that the merged netlist matches the schematic and holds
+Magic's capacitance.
 
 ## Efficiency at 1.2 V, 20 mA, 2.8 V in
 
