@@ -12,6 +12,8 @@ RUN_US = 40
 START_US = 2.5
 VREF = 1.2
 ILOAD = 20e-3
+VIEWS = ("extracted", "schematic")
+MAX_STEPS_NS = (2, 1.9)
 
 
 def required(name):
@@ -44,7 +46,7 @@ def schematic_netlist(root, netlist, folder):
     return copy
 
 
-def write_deck(root, folder, netlist):
+def write_deck(root, folder, netlist, step_ns):
     with open(os.path.join(root, "benches", "board.inc")) as handle:
         board = handle.read().replace("$ROOT", root).replace(".include spice/", f".include {root}/spice/")
     deck = os.path.join(folder, "efficiency.sp")
@@ -59,8 +61,17 @@ def write_deck(root, folder, netlist):
         handle.write("save v(VOUT) v(LX1) v(LX2) v(VIN) v(VDDL) v(xdut.vmax) v(xdut.g3) v(xdut.g4n) v(xdut.g4p) v(ref_src) "
                      + " ".join(f"v(xdut.st_{state})" for state in measure.STATES)
                      + " i(lcoil) i(vin_meter) i(vddl_meter)\n")
-        handle.write(f"tran 1n {START_US + RUN_US}u 0 2n\nrusage time\nwrite wave.raw\n.endc\n.end\n")
+        handle.write(f"tran 1n {START_US + RUN_US}u 0 {step_ns}n\nrusage time\nwrite wave.raw\n.endc\n.end\n")
     return deck
+
+
+def start_view(root, top, view, netlist, step_ns, running):
+    folder = os.path.join(top, view)
+    deck = write_deck(root, folder, netlist, step_ns)
+    print(f"efficiency.py: running {RUN_US} us transient of the {view} view, {step_ns} ns maximum step", file=sys.stderr)
+    log = open(os.path.join(folder, "efficiency.log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    running[process.pid] = (view, log, process)
 
 
 def figures_of(folder, vddl, cpu_seconds):
@@ -79,36 +90,47 @@ def main():
     netlist = required("SIGNOFF_NETLIST")
 
     # Run the netlist as signoff gives it (the drawn core extracted) and its schematic copy side by side
-    views = {"extracted": netlist, "schematic": None}
-    runs = {}
-    for view in views:
-        folder = os.path.join(top, view)
-        os.makedirs(folder, exist_ok=True)
-        cells = views[view] or schematic_netlist(root, netlist, folder)
-        deck = write_deck(root, folder, cells)
-        print(f"efficiency.py: running {RUN_US} us transient of the {view} view in {folder}", file=sys.stderr)
-        log = open(os.path.join(folder, "efficiency.log"), "w")
-        runs[view] = (subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log)
-    failed = []
-    cpu = {}
-    for view, (process, log) in runs.items():
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        cpu[view] = usage.ru_utime + usage.ru_stime
-        if process.returncode != 0:
-            failed.append(f"{view} (exit {process.returncode}, see {view}/efficiency.log)")
+    netlists = {"extracted": netlist}
+    for view in VIEWS:
+        os.makedirs(os.path.join(top, view), exist_ok=True)
+    netlists["schematic"] = schematic_netlist(root, netlist, os.path.join(top, "schematic"))
+    cpu = {view: 0.0 for view in VIEWS}
+    attempts = {view: 0 for view in VIEWS}
+    running = {}
+    for view in VIEWS:
+        start_view(root, top, view, netlists[view], MAX_STEPS_NS[0], running)
+    while running:
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        view, log, _ = running.pop(pid)
         log.close()
-    if failed:
-        sys.exit("efficiency.py: ngspice failed for " + ", ".join(failed))
+        cpu[view] += usage.ru_utime + usage.ru_stime
+        attempts[view] += 1
+        code = os.waitstatus_to_exitcode(status)
+        if code == 0:
+            continue
+        with open(os.path.join(top, view, "efficiency.log"), errors="replace") as handle:
+            stalled = "Timestep too small" in handle.read()
+        if not stalled or attempts[view] == len(MAX_STEPS_NS):
+            for _, other_log, other in running.values():
+                other.kill()
+                other_log.close()
+            sys.exit(f"efficiency.py: ngspice failed for the {view} view (exit {code}, see {view}/efficiency.log)")
+        # Rerun once with another maximum step when ngspice stops on its time step in the clamps
+        print(f"efficiency.py: the {view} view stopped on its time step; running it again", file=sys.stderr)
+        start_view(root, top, view, netlists[view], MAX_STEPS_NS[attempts[view]], running)
 
     try:
         extracted = figures_of(os.path.join(top, "extracted"), vddl, cpu["extracted"])
         schematic = figures_of(os.path.join(top, "schematic"), vddl, cpu["schematic"])
+        extracted["reruns"] = attempts["extracted"] - 1
+        schematic["reruns"] = attempts["schematic"] - 1
     except measure.MeasureError as error:
         sys.exit(f"efficiency.py: {error}")
     for name, value in extracted.items():
         print(f"{name} = {value:.6g}")
-    for name in ("eta_pct", "dead_min_ns", "dead_max_ns", "stale_exits", "vds_max_v", "cpu_s_per_us"):
+    for name in ("eta_pct", "dead_min_ns", "dead_max_ns", "stale_exits", "vds_max_v", "cpu_s_per_us", "reruns"):
         print(f"schematic_{name} = {schematic[name]:.6g}")
 
 

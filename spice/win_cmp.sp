@@ -6,18 +6,18 @@ XT1 tail BIAS VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; unit devices, 10 uA tail
 XT2 tail BIAS VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; unit devices, 10 uA tail
 
 * input pair
-XIA da INP tail VIN sg13_hv_pmos w=128u l=2u ng=8 ; twice the area of the first cut, which gave 1.4 to 2.3 mV sigma
-XIB db INN tail VIN sg13_hv_pmos w=128u l=2u ng=8 ; matched to XIA
+XIA da INP tail VIN sg13_hv_pmos w=64u l=2u ng=4 ; long for about 0.6 mV sigma offset
+XIB db INN tail VIN sg13_hv_pmos w=64u l=2u ng=4 ; matched to XIA
 
 * preamp loads
-RLA da VSS VSS rhigh w=1u l=56u b=0 ; about 90 kOhm keeps the drain near 0.45 V, four times the area for matching
-RLB db VSS VSS rhigh w=1u l=56u b=0 ; matched to RLA
+RLA da VSS VSS rhigh w=0.5u l=28u b=0 ; about 90 kOhm keeps the drain near 0.45 V
+RLB db VSS VSS rhigh w=0.5u l=28u b=0 ; matched to RLA
 
 * second stage
 XET1 et BIAS VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; unit devices, 10 uA second stage tail
 XET2 et BIAS VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; unit devices, 10 uA second stage tail
-XEPA x da et et sg13_hv_pmos w=12u l=1u ng=2 ; four times the first-cut area, its offset counts behind a gain of about 10
-XEPB ed db et et sg13_hv_pmos w=12u l=1u ng=2 ; matched to XEPA
+XEPA x da et et sg13_hv_pmos w=6u l=0.5u ng=1 ; small gate to keep the preamp pole fast
+XEPB ed db et et sg13_hv_pmos w=6u l=0.5u ng=1 ; matched to XEPA
 XEMD ed ed VSS VSS sg13_hv_nmos w=4u l=1u ng=1 ; wide mirror keeps its drain near the inverter threshold
 XEMX x ed VSS VSS sg13_hv_nmos w=4u l=1u ng=1 ; matched to XEMD
 
