@@ -139,9 +139,11 @@ yet and stands in ``signoff/pending``.
    * - R3.4
      - A clean-clone CI took 86 minutes; the light-range ripple at ss_cold and ff_hot did not finish.
      - Blocks CI
-     - 2 ns maximum step, abstol 1 nA and gmin 10 pS in the converter decks, the preset ramp moved away
-       from the release of por, and the R3.1 repair that ended the chatter of the light range.
-     - Every converter bench prints cpu_s_per_us; the CI minutes are recorded with each run.
+     - 2 ns maximum step in the converter decks, the preset ramp moved away from the release of por, the
+       R3.1 repair that ended the chatter of the light range, and every signoff configuration run side by
+       side.
+     - The efficiency bench prints cpu_s_per_us, the deck benches ngspice's analysis time per simulated
+       us; the CI minutes are recorded with each run.
    * - DR10
      - LX2 had no clamp to ground, so the reverse current of CtoL pulled it near -2 V.
      - Destructive

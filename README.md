@@ -24,50 +24,69 @@ Sections 2 and 3).
    delay_line x2 (dead, blank) ◄─► afsm ─► level_shift ─► driver ─► M1..M5
    gate_ack (G1, G2) ─► afsm       por ─► level_shift, afsm reset
    bias (beta multiplier) ─► comparator tails      iref ─► limit_ref, delay lines
+   lx_clamp (Schottky) ─► LX1, LX2 to PGND, VIN and VMAX
 ```
+
+The core (power_stage, vmax_sel, the six drivers and level_shift) is drawn by `layout/core.py` with the kit's
+PCells. Its Magic extraction, with the fingers of each device merged by `layout/merge_fingers.py`, is what the
+converter benches simulate; the efficiency bench also runs the schematic of the same blocks beside it.
 
 ## Results
 
-Every figure below is from the schematic (first-cut transistors with the state machine in d_cosim), from the
-`signoff run signoff/varirail.toml` of one CI run on a clean clone. The column gives the limit of the specification or of
-the project's own row.
+Every figure below is from one `bash .ci/run` of commit fdf22c4 on a clean clone (35 minutes on 8 cores), from
+`signoff run signoff/varirail.toml`. The drawn core (power_stage, vmax_sel, drivers, level shifters) is its
+Magic extraction with the fingers merged ("extracted"); every other block is its schematic, with the state
+machine in d_cosim. The efficiency bench also runs the schematic of the drawn blocks beside it ("schematic").
+signoff/pending lists every row that is not met, with its reason.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| efficiency_tt, efficiency | efficiency.eta_pct, 1.2 V, 20 mA, 2.8 V in | 70 (tt), 60 % | 71.4 | 70.2 | 71.3 |
-| step_settle | step.settle_us, 0.9 to 3.0 V, 2.5 V in, 10 mA | 20 us | 11.8 | 13.1 | 11.3 |
-| ripple | ripple.ripple_mvpp, 1.2 V, 3.0 V in, 5 mA, light | 100 mVpp | 10.8 | no value (over 70 min) | no value (over 70 min) |
-| idle_current | idle.idle_ua, light and heavy | 300 uA | 181.6, 208.7 | | |
-| track_tt, track | track.error_mv at 0.8 and 3.3 V, 10 mA | 80 mV | 39.3, 18.0 | 32.1, 24.1 | 39.3, 26.2 |
-| bias_startup | startup.settle_us, 1 and 100 us ramps | 5 us | met | met | met |
-| trip_heavy, trip_light | trip.trip_heavy_ma, trip.trip_light_ma at the hs_cmp output | 120, 40 mA +/-15% | 117.9, 35.6 | 117.2, 35.7 | 116.3, 35.1 |
-| lx2_* | lx2_peak_v of the efficiency and step runs | 3.3 V | 4.09, 4.24 | 4.21, 4.37 | 3.95, 4.09 |
-| vmax_* | vmax_over_v of the efficiency run | 0.3 V | 0.034 | 0.039 | 0.026 |
+| efficiency_tt, efficiency | eta_pct at 1.2 V, 20 mA, 2.8 V in, extracted | 70 (tt), 60 % | 71.84 | no value (ngspice stopped twice) | 69.93 (after one rerun) |
+| efficiency_schematic_tt, efficiency_schematic | the same, schematic | 70 (tt), 60 % | 71.87 | no value (same run) | 69.83 |
+| efficiency_stretch | extracted, printed only | 75 % | 71.84 | | |
+| step_settle | 0.9 to 3.0 V at 2.5 V in, 10 mA | 20 us | 11.61 | 12.51 | 11.26 |
+| ripple | 1.2 V, 3.0 V in, 5 mA, light | 100 mVpp | no value (ngspice stopped at 3.4 us) | no value (stopped at 23.7 us) | 20.1 |
+| idle_current | light and heavy | 300 uA | 217.7, 245.2 | | |
+| track_tt, track | error at 0.8 and 3.3 V, 10 mA | 80 mV | 39.1, 16.8 | 31.3, 21.7 | 39.9, 26.7 |
+| bias_startup | 1 and 100 us ramps | 5 us | 0.81, 0 | 1.04, 0 | 0.71, 0 |
+| trip_heavy, trip_light | trip current at the hs_cmp output | 102 to 138, 34 to 46 mA | 117.9, 35.6 | 117.2, 35.7 | 116.3, 35.1 |
+| downstep_settle | 3.0 to 1.2 V at 2.8 V in, 10 mA | 20 us | 21.95 | 21.38 | none in the run |
+| downstep_disl_end | current left at the end of DisL | 6 mA | 0.91 | 4.52 | 6.45 |
+| light_mean | 1.2 V, 10 mA, light, 2.8 V in | 80 mV | 9.2 | no value (stopped at 7.2 us) | 10.3 |
+| dead_delay, blank_delay | delay lines after a 1 ns gap | 1.2 to 1.8, 8 to 15 ns | 1.41, 11.74 | 1.70, 14.52 | 1.31, 9.89 |
+| hs_zero_early | DisL zero of hs_cmp | -10 to -4 mV | -6.12 | -5.37 | -7.82 |
+| window_lo, window_hi | LO and HI against 1.2 V | -20 to 0, 90 to 180 mV | -8.4, 131.3 | -7.8, 130.9 | -9.6, 132.2 |
+| vds_step, vds_track | worst drain-source voltage of M1 to M5 | 3.3 V | 3.46, 3.31 | 3.54, 3.07 | 3.37, 3.43 |
+| lx_beyond_track | LX beyond the rails at 3.3 V out | 0.6 V | 0.49 | 0.55 | 0.42 |
+| clamp_m3_vds | M3 with 140 mA through the clamp, 3.0 V in | 3.3 V | 3.55 | 3.60 | 3.50 |
 
-The efficiency bench also prints the gate dead time from M3 off to M4 on: 1.86 ns at tt, 1.51 ns at ff_hot and
-2.89 ns at ss_cold, where it is outside the 1 to 2 ns budget. It costs about 30 CPU seconds per simulated
-microsecond. Rows that are not met, and every part that is not built yet (the event model, the logic's own
-bench, reset test and flow, the drawn core, the datasheet), stand in `signoff/pending` with their reasons.
+The gate dead time from M3 off to M4 on is 1.72 ns at tt and 1.61 ns at ff_hot on the extracted core (1.65 and
+1.49 ns on the schematic). The efficiency bench took 18.3 CPU s per simulated us at tt on the extracted core and
+16.1 on the schematic; the deck benches print ngspice's analysis time per simulated us, 12 to 25 s on a loaded
+machine. The mismatch rows (20 samples at tt) give one-sigma offsets of 1.88 mV (hs_cmp, budget 1.5), 1.48 mV
+(ls_cmp, 1.5), 1.42 and 2.31 mV (LO and HI, 1.0), and trip currents of 111 to 125 mA (heavy) and 29.8 to
+39.7 mA (light, 8 of 20 outside 34 to 46 mA). Every drawn block passes DRC, LVS and its own row in its analog
+configuration. The loss split and the crossings are in doc/design_notes.md.
 
 ## Using it
 
 You need the tools of the `chip` machine image (ngspice 45 with the Icarus co-simulation library, Icarus
-Verilog, Yosys with read_slang), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the
-sign-off command `signoff`. The project relies on `signoff` for its sign-off: only a run that ends in
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in
-`signoff/pending`.
+Verilog, Yosys with read_slang, Magic and KLayout for the drawn core), the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3 with numpy, pytest and the klayout module, and the sign-off command `signoff`. The project relies on
+`signoff` for its sign-off: only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+every failure is on the pending list in `signoff/pending`.
 
-Two commands do all the set-up on a fresh machine and run the design:
+Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make tt` | builds the mapped state machine and its Icarus image, then runs every converter bench at the typical corner and prints the figures |
-| `make check` | builds from source, runs the project tests, runs `signoff run` on every configuration in `signoff/` and prints the pending list |
+| `make tt` | installs numpy and pytest with pip where they are missing and checks the klayout module, builds the mapped state machine and the drawn core, then runs every converter bench at the typical corner and prints its figures |
+| `make test` | the same set-up, then the project tests |
 
-`.ci/run` installs the Python packages and calls `make check`. `make blocks` runs the block testbenches
-(comparators, power path, references, divider) at the typical corner from a configuration that it writes into
-`build/`. A whole `make check` took 86 minutes on 8 cores, most of it in the light-range ripple runs, which at
-ss_cold and ff_hot did not finish inside their 70-minute limit.
+`make check` is what CI runs: it builds from source, runs the project tests, runs `signoff run` on every
+configuration in `signoff/` (varirail.toml and one configuration of kind analog for each drawn block, side by
+side) and prints the pending list. `.ci/run` installs the Python packages and calls `make check`. `make blocks`
+runs the block testbenches at the typical corner from a configuration that it writes into `build/`.
 
 ## Pins
 
@@ -89,7 +108,8 @@ ss_cold and ff_hot did not finish inside their 70-minute limit.
 | spice/ | one block a file, and the top varirail.sp |
 | rtl/ | the state machine afsm.sv, its d_cosim wrapper and the synthesis script |
 | benches/ | ngspice decks, the efficiency command bench and the measurement code |
+| layout/ | the klayout.db script of the drawn core and the finger merge of its extraction |
 | scripts/ | the Icarus copy of the kit's cell models |
-| signoff/ | varirail.toml, the locked limits and the pending list |
+| signoff/ | varirail.toml, the locked limits, one analog configuration a drawn block, and the pending list |
 | tests/ | project tests, cases and planted faults |
-| doc/ | design review, design notes |
+| doc/ | design review, design notes, pictures of the drawn blocks |

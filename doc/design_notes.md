@@ -107,10 +107,17 @@ by 0.1 V through the vmax_sel switch. At 3.0 V in this still leaves M1, M2 and M
 only 0.03 V while doubling the leakage, so the 3.3 V rows at 3.0 V in need cascoded switches, which are not
 designed yet.
 
-**The transient stopped in the Schottky clamps.** With a loosened charge tolerance, and later with abstol at
-1 nA, ngspice stopped with "timestep too small" at the PGND to LX1 diode (its kit model carries a parasitic PNP
-and a reverse diode) at 3.6 us of the down-step run and at 18.8 us of the efficiency run. 400 Newton iterations
-a time point and a 10 pS gmin carry both runs through the same points; abstol is back at 0.1 nA.
+**The transient stops in the Schottky clamps.** ngspice stops with "timestep too small" at a junction of the
+clamp: at 3.6 us of the down-step run and 18.8 us of the efficiency run with a loosened charge tolerance or
+abstol of 1 nA, and with abstol back at 0.1 nA, 400 Newton iterations a time point and a 10 pS gmin still at
+12.2 us of the efficiency run at ss_cold, 7.2 us of the light run at ss_cold and 3.4 us of the ripple run at tt.
+Stricter tolerances (vntol 1 uV, xtrtol 5) stopped a quiet stretch at 1.81 us. The kit cell schottky_nbl1 wraps
+its junction in a parasitic PNP, a substrate diode and an RC of about 6 ps; a clamp built from the kit's junction
+models (dmain_mod and drev_mod) with the cell's series resistance and stray capacitance gave the same drop and
+leakage in the lx_clamp bench, but in the CI dry run it stopped more converter runs (down-step at 1.8 us, light
+at 7.2 us, track at ss_cold), so the kit cell stays. The efficiency bench reruns a view once with a 1.9 ns
+maximum step when ngspice stops on its time step, and prints `reruns`. The deck benches cannot rerun, and the
+rows of a run that stops stay on the pending list with the stop as their reason.
 
 **A logic pin latched its level shifter during the rise of VDDL.** With HEAVY following the rail, the HEAVY
 level shifter stopped the transient at 1.79 us. HEAVY and EN now rise 0.1 us after VDDL, as logic driven from
@@ -121,6 +128,53 @@ into FB, and the divider settles in about 0.4 us, so HI was asserted at the rele
 against the preset. The benches now ramp VIN in 0.5 us, the preset from 0.5 to 0.8 us and VDDL from 1.6 to
 1.8 us, and release the preset at 2.5 us. The efficiency bench integrates from 2.5 us to 42.5 us.
 
+**The window comparators' offset is 1.4 to 2.3 mV sigma against a 1 mV budget.** A 20-sample mismatch run at
+tt (window bench) gave 1.42 mV for LO and 2.31 mV for HI. The preamp loads (rhigh, 0.5 um by 28 um) and the
+6 um by 0.5 um second stage add to the input pair. An input pair of twice the area, loads of four times and a
+second stage of four times gave 1.07 and 1.14 mV in the same run, but in the CI dry run of that circuit the
+0.9 to 3.0 V step settled only after 20.8 to 21.9 us at every corner (11.3 to 12.5 us before), so the change
+is not in the circuit and the rows stay open. hs_cmp gives 1.88 mV against 1.5 mV for the same reasons and is
+not resized yet, because its delay sets the peak current. ls_cmp gives 1.48 mV. The recovery tests of the
+comparator benches held their inputs 2 mV from the trip point, which some samples crossed; they now hold 8 to
+12 mV away.
+
+**The light-range trip current cannot hold 15% in mismatch.** The 20 samples of the trip bench at tt give 111 to
+125 mA in the heavy range and 29.8 to 39.7 mA in the light range. The 1.5 mV offset budget of hs_cmp is 3 mA,
+7.5% of 40 mA, for each sigma, so the band needs a larger replica drop in the light range.
+
+**The dead time is still a timed delay (DR11).** An interlock was tried in driver_g2, driver_g4n and driver_g4p
+(their third stage waits for a sense inverter on G1 or G3), with LtoC entered at once from ChgL. The blank
+acknowledge of ChgL was still high for 0.4 ns after the entry, so the stale "zero" of ls_cmp ended LtoC after
+1.65 ns and ChgL ran again up to 186 mA; the dead time was 0.7 ns from M3 to M4 and 1.0 ns from M1 to M2 at tt.
+With the exits gated by the state's own blank request and longer sense chains, the transient did not finish
+(8 us run, tt, schematic). The interlock is not in the circuit; the timed dead time is 1.65 ns at tt on the
+schematic and 1.72 ns on the extracted core (efficiency bench, tt).
+
+**vmax_sel is slow to hand VMAX back to VIN.** Its release point follows the 0.16 uA that its 14 MOhm rhigh
+sets: the output must fall 0.24 to 0.48 V below the input, and at ss with 85 C its block bench never releases.
+In the converter the release came within 3.5 us of the downward step at tt. The bias is not repaired yet.
+
+## Crossings
+
+Each block's shortest bench and the track bench were run once, outside CI, at four crossings, from a
+configuration written into build/ with the corners below and the converter's cells (`signoff sim
+build/crossings.toml BENCH --corner NAME`, 84 runs, about 2.5 h of single-core simulation). Passives follow the
+kit's wcs and bcs corners.
+
+| crossing | process, temperature, VIN, VDDL, passives | misses |
+|---|---|---|
+| ss_hot | ss, 85 C, 2.5 V, 1.1 V, wcs | trip_light 33.2 mA; vmax_sel never releases VMAX to VIN |
+| ff_cold | ff, -20 C, 3.0 V, 1.3 V, bcs | dead delay 1.16 ns; delay lines 31.2 uA; track at 0.8 V vds 3.49 V; track at 3.3 V stopped in the clamp model that is now replaced |
+| ff_wcs | ff, 27 C, 2.8 V, 1.2 V, wcs | trip_heavy 100.8 mA, trip_light 32.2 mA; track at 3.3 V stopped in the old clamp model |
+| ss_bcs | ss, 27 C, 2.8 V, 1.2 V, bcs | trip_heavy 139.3 mA; delay lines 33.1 uA; track at 0.8 V vds 3.38 V |
+
+Every other figure held its row at every crossing: the DisL zero of hs_cmp (-5.2 to -7.4 mV), the window
+(-7.4 to -9.3 mV and 130 to 132 mV), both delay lines after a 1 ns gap (within 1% of the long gap), the
+clamp drops (0.44 to 0.46 V), bias start-up (1.1 us at most), and the track error (21.9 to 37.8 mV). The trip
+current follows iref, whose Vgs over rppd is flat only while transistors and passives move together: iref is
+-17% with ff transistors and wcs passives and +21% with ss and bcs. The delay-line current and the short dead
+delay at ff and -20 C follow the same iref. These cases stay listed under `crossings` in signoff/pending.
+
 ## Run time
 
 **Where the CPU time goes.** ngspice's own profile of a 5 us efficiency run at tt puts 83% of the time in the
@@ -128,7 +182,7 @@ matrix load, that is the PSP103 evaluation of about 400 hv MOS, and the step is 
 not by the maximum step. A 2 ns maximum step took 81 s against 105 s for 0.5 ns. Loosening reltol to 2e-3, or
 trap integration, stopped the run at the board node; a charge tolerance of 0.1 fC saved a quarter but stopped
 the run in the clamps. The preset-phase CtoL and DisL chatter cost about 2,400 time points a run and is gone.
-The efficiency bench runs at 14.2 CPU seconds per simulated us at tt on the schematic (efficiency bench, tt).
+The efficiency bench took 14.2 s of analysis per simulated us at tt on the schematic, on a lightly loaded machine (efficiency bench, tt).
 
 **The extracted core had a transistor a finger.** Magic's netlist of power_stage holds 17,956 transistors and
 vmax_sel 3,303, and a 1 us transient of the extracted vmax_sel took over 10 minutes. `layout/merge_fingers.py`
@@ -147,23 +201,33 @@ schematic.
 | 1 | first cut: six-stage drivers, peak 136 mA | 69.06 |
 | 2 | four-stage drivers with a taper of about 7 (gate charge 0.31 nC a cycle instead of 0.43 nC), ls_cmp zero trip moved to -2.2 mV | 70.00 |
 | 3 | light and heavy replica currents trimmed, peak 122 mA including loop overshoot | 71.18 |
+| 4 | lx_clamp at both switching nodes, the repaired delay lines, the DisL offset of hs_cmp | 71.81 |
+| 5 | the drawn core extracted, fingers merged (the schematic copy beside it gives 71.87) | 71.84 |
 
-Attempt 3 meets the 70% row at tt. With the later fixes (divider tap, por sense, the start-up of the benches)
-the CI run on a clean clone gives 71.38% at tt, 70.23% at ss_cold and 71.27% at ff_hot, measured from 2 to
-42 us. Coil resistance is the largest loss, which the direct buck charge (M1 with
-M4 while the output is below the input) would cut by about a third.
+Attempt 3 met the 70% row at tt, and the CI run of that circuit gave 71.38% at tt, 70.23% at ss_cold and
+71.27% at ff_hot. Attempts 4 and 5 are `signoff sim signoff/varirail.toml efficiency --corner tt` runs of this
+circuit, integrated from 2.5 to 42.5 us; the corner figures are in the README. Coil resistance is the largest
+loss, which the direct buck charge (M1 with M4 while the output is below the input) would cut by about a third.
 
-The losses of attempt 3 split as follows. The coil loss is integrated from the coil current of that run.
-Conduction is estimated from the coil current in ChgL and LtoC with the switch resistances of the power_ron
-bench. Gate charge is the 0.31 nC a cycle of the power_drive bench times the 73 pulses of the run. Quiescent is
-the idle bench's 211 uA at 2.8 V. The remainder holds the dead-time diode conduction, the LX capacitance and
-the crossbar current of the drivers.
+The losses of attempt 5 (extracted core, tt) split as follows. The coil loss is integrated from the coil
+current of the run. Conduction is estimated from the coil current in ChgL and LtoC with 0.545 ohm for M1 (the
+power_stage row, tt) and 0.17, 0.26 and 0.3 ohm for M2, M3 and M4N. Gate charge is the 0.31 nC a cycle of the
+power_drive bench at 2.8 V times the 73 pulses of the run. The clamp's share is the C V2 of the lx_clamp bench
+and an estimate of its reverse leakage over a cycle. Quiescent is the idle bench's 245 uA. The remainder holds
+the dead-time conduction, the switches' own LX capacitance and the crossbar current of the drivers; the clamps
+took it from 0.85 to 0.41 mW, because the dead-time current now drops 0.45 V instead of up to 2 V.
 
 | loss | mW |
 |---|---|
-| coil | 5.10 |
-| switch conduction (estimate) | 1.47 |
+| coil | 5.14 |
+| switch conduction (estimate) | 1.46 |
 | gate charge (estimate) | 1.59 |
-| quiescent | 0.59 |
-| remainder | 0.85 |
-| total, against 33.28 mW in and 23.72 mW out | 9.59 |
+| clamp capacitance and leakage (bench figure and estimate) | 0.32 |
+| quiescent | 0.69 |
+| remainder | 0.41 |
+| total, against 33.51 mW in and 23.90 mW out | 9.61 |
+
+Conduction (1.46 mW) and gate charge (1.59 mW) are nearly equal, which is where the sum of the two is lowest
+for a switch of a given kind, so the switch and driver sizes were not changed; a re-balance would move the
+total by a few tenths of a milliwatt and would have redrawn the core. The loss that does not depend on the
+switches, the coil at 5.1 mW, is what the direct buck charge addresses.
