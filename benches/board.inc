@@ -47,6 +47,6 @@ XDUT VIN 0 0 VDDL LX1 LX2 VOUT REF HEAVY EN varirail
 
 * A 10 GOhm shunt on every node gives floating switch nodes and switched-off mirrors a DC path,
 * so the operating point converges at ss_cold; it adds well under 1 uA in all. Allow 400 Newton
-* iterations a time point and a 10 pS gmin, because the knee of the 2000-unit Schottky clamps otherwise
-* stops the transient with "timestep too small" when LX1 swings below ground.
+* iterations a time point and a 10 pS gmin, because the knee of the 2000-unit Schottky clamps stops the
+* transient with "timestep too small"; they carry many runs through it, but not every one.
 .options method=gear reltol=1e-3 abstol=1e-10 gmin=1e-11 vntol=1e-5 itl4=400 xtrtol=7 rshunt=1e10

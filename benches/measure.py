@@ -15,7 +15,7 @@ FAR_FROM_ZERO = 0.25         # an exit at zero current beyond this share of the 
 BAND_V = 0.05                # step settling band
 RELEASE_S = 2.5e-6           # board.inc presets the output until t_release
 
-# Bench conditions: range, reference step (from, to, time) and the span of the mean output
+# Bench conditions: range, reference step (from, to) and the span of the mean output
 BENCHES = {
     "efficiency": {"range": "heavy"},
     "step": {"range": "heavy", "step": (0.9, 3.0)},
