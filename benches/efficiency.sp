@@ -1,0 +1,15 @@
+Varirail efficiency, 1.2 V out, 20 mA, heavy range
+.param vref=1.2
+.param heavy=1 en=1
+.param vin_v={vdd} iload=20m vout_start={vref}
+Vref ref_src 0 {vref/4}
+.include benches/board.inc
+.control
+set num_threads=1
+set filetype=binary
+save v(VOUT) v(LX1) v(LX2) v(VIN) v(VDDL) v(xdut.vmax) v(xdut.g3) v(xdut.g4n) v(xdut.g4p) v(ref_src) v(xdut.st_idle) v(xdut.st_chgl) v(xdut.st_ltoc) v(xdut.st_ltov) v(xdut.st_ctol) v(xdut.st_disl) i(lcoil) i(vin_meter) i(vddl_meter)
+tran 1n 42.5u 0 2n
+rusage time
+write wave.raw
+.endc
+.end

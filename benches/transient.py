@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""Converter transient with a retry on an ngspice time-step stop"""
+import os
+import re
+import subprocess
+import sys
+
+# Maximum step (ns) and reltol of each attempt. The first is the converter decks' own setting. ngspice can stop with
+# "timestep too small" after a large step across a comparator flip, and another step sequence passes it; the last
+# attempt takes the tenfold tighter reltol, which passes where both fail but costs twice the time.
+ATTEMPTS = ((2.0, 1e-3), (1.9, 1e-3), (2.0, 1e-4))
+STALL = "Timestep too small"
+
+
+class TransientError(Exception):
+    pass
+
+
+def board(root):
+    """benches/board.inc with the project's paths made absolute."""
+    with open(os.path.join(root, "benches", "board.inc")) as handle:
+        text = handle.read()
+    return text.replace("$ROOT", root).replace(".include spice/", f".include {root}/spice/")
+
+
+def header_params(header):
+    """The .param lines of the sign-off header, repeated after the deck so that a bench setting wins over its default."""
+    with open(header) as handle:
+        return [line.rstrip("\n") for line in handle if re.match(r"\s*\.param\s", line, flags=re.I)]
+
+
+def deck_text(root, deck, header, netlist, max_step_ns, reltol):
+    """A converter deck made to run on its own: header, netlist, board, and the attempt's step settings."""
+    with open(deck) as handle:
+        lines = handle.read().split("\n")
+    body = []
+    tran = 0
+    for line in lines[1:]:
+        if re.match(r"\s*\.include\s+benches/board\.inc\s*$", line, flags=re.I):
+            body.append(board(root))
+        elif re.match(r"\s*tran\s", line):
+            fields = line.split()
+            if len(fields) != 5:
+                raise TransientError(f"{deck}: the tran line must give step, stop, start and maximum step")
+            body.append(" ".join(fields[:4] + [f"{max_step_ns}n"]))
+            tran += 1
+        elif re.match(r"\s*\.end\s*$", line, flags=re.I):
+            continue
+        else:
+            body.append(line)
+    if tran != 1:
+        raise TransientError(f"{deck}: expected one tran line, found {tran}")
+    text = "\n".join(body)
+    if ".options method=gear reltol=1e-3 " not in text:
+        raise TransientError(f"{deck}: the board options line is missing")
+    text = text.replace(".options method=gear reltol=1e-3 ", f".options method=gear reltol={reltol:g} ")
+    params = "\n".join(header_params(header))
+    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{text}\n{params}\n.end\n"
+
+
+def run(root, deck, header, netlist, folder, log_name="run.log", attempts=ATTEMPTS):
+    """Run a deck in folder until one attempt finishes. Returns (attempts used, CPU seconds of every attempt)."""
+    cpu = 0.0
+    for number, (max_step_ns, reltol) in enumerate(attempts, start=1):
+        path = os.path.join(folder, "run.sp")
+        with open(path, "w") as handle:
+            handle.write(deck_text(root, deck, header, netlist, max_step_ns, reltol))
+        print(f"transient.py: {os.path.basename(deck)} attempt {number}, {max_step_ns} ns maximum step, reltol {reltol:g}",
+              file=sys.stderr)
+        with open(os.path.join(folder, log_name), "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        cpu += usage.ru_utime + usage.ru_stime
+        with open(os.path.join(folder, log_name), errors="replace") as handle:
+            text = handle.read()
+        stalled = STALL in text
+        if os.waitstatus_to_exitcode(status) == 0 and not stalled and "simulation(s) aborted" not in text:
+            return number, cpu
+        if not stalled:
+            raise TransientError(f"ngspice failed on {deck} (see {os.path.join(folder, log_name)})")
+        print(f"transient.py: ngspice stopped on its time step: {stall_line(text)}", file=sys.stderr)
+    raise TransientError(f"ngspice stopped on its time step in all {len(attempts)} attempts on {deck}")
+
+
+def stall_line(text):
+    for line in text.split("\n"):
+        if STALL in line:
+            return line.strip()
+    return ""

@@ -1,0 +1,105 @@
+"""Tests of the converter transient runner"""
+import os
+import stat
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import transient  # noqa: E402
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+
+DECK = """Test deck
+.param vref=0.8
+.include benches/board.inc
+.control
+tran 1n 10u 0 2n
+.endc
+.end
+"""
+
+
+def write(path, text):
+    with open(path, "w") as handle:
+        handle.write(text)
+    return str(path)
+
+
+def test_deck_takes_the_attempt_settings_and_the_header_params(tmp_path):
+    deck = write(tmp_path / "deck.sp", DECK)
+    header = write(tmp_path / "header.spice", "* header\n.temp 27\n.param vdd=2.5\n.param vref=3.3\n")
+    text = transient.deck_text(ROOT, deck, header, "/cells.spice", 1.9, 1e-4)
+    lines = text.split("\n")
+    assert lines[0] == "Test deck"
+    assert lines[1] == f".include {header}"
+    assert lines[2] == ".include /cells.spice"
+    assert "tran 1n 10u 0 1.9n" in lines
+    assert "tran 1n 10u 0 2n" not in lines
+    assert ".options method=gear reltol=0.0001 " in text and "reltol=1e-3" not in text
+    assert f".include {ROOT}/spice/varirail.sp" in text
+    # the bench setting of the header comes after the deck's default
+    assert text.rindex(".param vref=3.3") > text.index(".param vref=0.8")
+    assert lines[-2] == ".end"
+
+
+def test_deck_without_a_full_tran_line_fails(tmp_path):
+    deck = write(tmp_path / "deck.sp", DECK.replace("tran 1n 10u 0 2n", "tran 1n 10u"))
+    header = write(tmp_path / "header.spice", ".param vdd=2.5\n")
+    with pytest.raises(transient.TransientError):
+        transient.deck_text(ROOT, deck, header, "/cells.spice", 2.0, 1e-3)
+
+
+def test_deck_with_two_tran_lines_fails(tmp_path):
+    deck = write(tmp_path / "deck.sp", DECK.replace("tran 1n 10u 0 2n", "tran 1n 10u 0 2n\ntran 1n 20u 0 2n"))
+    header = write(tmp_path / "header.spice", ".param vdd=2.5\n")
+    with pytest.raises(transient.TransientError):
+        transient.deck_text(ROOT, deck, header, "/cells.spice", 2.0, 1e-3)
+
+
+def fake_ngspice(folder, script):
+    """An ngspice on PATH that writes the given shell lines' output as its log."""
+    path = folder / "ngspice"
+    write(path, "#!/bin/sh\n" + script)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return str(folder)
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    deck = write(tmp_path / "deck.sp", DECK)
+    header = write(tmp_path / "header.spice", ".param vdd=2.5\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    return deck, header, folder, tools, monkeypatch
+
+
+def test_a_time_step_stop_is_run_again(run_folder):
+    deck, header, folder, tools, monkeypatch = run_folder
+    # stop on the first call only, as ngspice does when it exits normally after an aborted tran
+    fake_ngspice(tools, 'if [ -f first ]; then echo done; else touch first; '
+                        'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06"; fi\n')
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    attempts, cpu = transient.run(ROOT, deck, header, "/cells.spice", str(folder))
+    assert attempts == 2
+    assert cpu >= 0.0
+    assert "tran 1n 10u 0 1.9n" in open(folder / "run.sp").read()
+
+
+def test_stops_in_every_attempt_fail(run_folder):
+    deck, header, folder, tools, monkeypatch = run_folder
+    fake_ngspice(tools, 'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06"\n')
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(transient.TransientError):
+        transient.run(ROOT, deck, header, "/cells.spice", str(folder))
+
+
+def test_another_ngspice_failure_is_not_run_again(run_folder):
+    deck, header, folder, tools, monkeypatch = run_folder
+    fake_ngspice(tools, 'echo "Error: unknown subckt"; exit 1\n')
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(transient.TransientError, match="failed"):
+        transient.run(ROOT, deck, header, "/cells.spice", str(folder))
+    assert "tran 1n 10u 0 2.0n" in open(folder / "run.sp").read()
