@@ -29,7 +29,7 @@ cload out 0 8f
 .control
 set num_threads=1
 save v(inp) v(inn) v(out) v(vddl) i(vsup) i(vddl)
-tran 0.1n 2650n
+tran 0.1n 2650n 0 0.25n
 let vd = v(inp) - v(inn)
 let vdl = v(vddl)[0]
 let vh = vdl / 2

@@ -78,12 +78,22 @@ def run(root, deck, header, netlist, folder, log_name="run.log", attempts=ATTEMP
             return number, cpu
         if not stalled:
             raise TransientError(f"ngspice failed on {deck} (see {os.path.join(folder, log_name)})")
-        print(f"transient.py: ngspice stopped on its time step: {stall_line(text)}", file=sys.stderr)
-    raise TransientError(f"ngspice stopped on its time step in all {len(attempts)} attempts on {deck}")
+        kept = keep_log(folder, log_name, number)
+        print(f"transient.py: attempt {number} stopped on its time step at {stall_time(text)} s; its log is {kept}",
+              file=sys.stderr)
+    raise TransientError(f"every attempt on {deck} stopped on its time step (logs {log_name}.attempt*)")
 
 
-def stall_line(text):
-    for line in text.split("\n"):
-        if STALL in line:
-            return line.strip()
-    return ""
+def keep_log(folder, log_name, number):
+    """Move a stopped attempt's log aside, so that the next attempt's log is the run's log."""
+    kept = f"{log_name}.attempt{number}"
+    os.replace(os.path.join(folder, log_name), os.path.join(folder, kept))
+    return kept
+
+
+def stall_time(text):
+    """The simulated time at which ngspice stopped, as it printed it."""
+    match = re.search(STALL + r"; time = (\S+),?", text)
+    if not match:
+        raise TransientError("ngspice reported a time-step stop without its time")
+    return match.group(1).rstrip(",")

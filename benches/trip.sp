@@ -37,7 +37,7 @@ Iramp LX1 0 pwl(0 0 1u 0 1.2u 0.254 1.25u 0 4u 0 4.2u 0.254 4.25u 0)
 .control
 set num_threads=1
 save i(iramp) v(hsc)
-tran 0.1n 4.3u
+tran 0.1n 4.3u 0 0.5n
 meas tran t_light when v(hsc)=$&half_vddl rise=1 from=1u to=1.25u
 meas tran t_heavy when v(hsc)=$&half_vddl rise=1 from=4u to=4.25u
 let trip_light_ma = 1e3*1.27e6*(t_light - 1u)

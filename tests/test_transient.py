@@ -80,12 +80,14 @@ def test_a_time_step_stop_is_run_again(run_folder):
     deck, header, folder, tools, monkeypatch = run_folder
     # stop on the first call only, as ngspice does when it exits normally after an aborted tran
     fake_ngspice(tools, 'if [ -f first ]; then echo done; else touch first; '
-                        'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06"; fi\n')
+                        'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06, timestep = 2.5e-21"; fi\n')
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     attempts, cpu = transient.run(ROOT, deck, header, "/cells.spice", str(folder))
     assert attempts == 2
     assert cpu >= 0.0
     assert "tran 1n 10u 0 1.9n" in open(folder / "run.sp").read()
+    assert "Timestep too small" in open(folder / "run.log.attempt1").read()
+    assert open(folder / "run.log").read() == "done\n"
 
 
 def test_stops_in_every_attempt_fail(run_folder):
@@ -103,3 +105,11 @@ def test_another_ngspice_failure_is_not_run_again(run_folder):
     with pytest.raises(transient.TransientError, match="failed"):
         transient.run(ROOT, deck, header, "/cells.spice", str(folder))
     assert "tran 1n 10u 0 2.0n" in open(folder / "run.sp").read()
+
+
+def test_a_stop_without_its_time_fails(run_folder):
+    deck, header, folder, tools, monkeypatch = run_folder
+    fake_ngspice(tools, 'echo "Timestep too small"\n')
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(transient.TransientError, match="without its time"):
+        transient.run(ROOT, deck, header, "/cells.spice", str(folder))

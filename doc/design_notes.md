@@ -115,9 +115,8 @@ Stricter tolerances (vntol 1 uV, xtrtol 5) stopped a quiet stretch at 1.81 us. T
 its junction in a parasitic PNP, a substrate diode and an RC of about 6 ps; a clamp built from the kit's junction
 models (dmain_mod and drev_mod) with the cell's series resistance and stray capacitance gave the same drop and
 leakage in the lx_clamp bench, but in the CI dry run it stopped more converter runs (down-step at 1.8 us, light
-at 7.2 us, track at ss_cold), so the kit cell stays. The efficiency bench reruns a view once with a 1.9 ns
-maximum step when ngspice stops on its time step, and prints `reruns`. The deck benches cannot rerun, and the
-rows of a run that stops stay on the pending list with the stop as their reason.
+at 7.2 us, track at ss_cold), so the kit cell stays. The clamp is where the stop is reported, not its cause (see "Run time"), and the
+converter benches now rerun a stopped transient.
 
 **A logic pin latched its level shifter during the rise of VDDL.** With HEAVY following the rail, the HEAVY
 level shifter stopped the transient at 1.79 us. HEAVY and EN now rise 0.1 us after VDDL, as logic driven from
@@ -183,6 +182,28 @@ not by the maximum step. A 2 ns maximum step took 81 s against 105 s for 0.5 ns.
 trap integration, stopped the run at the board node; a charge tolerance of 0.1 fC saved a quarter but stopped
 the run in the clamps. The preset-phase CtoL and DisL chatter cost about 2,400 time points a run and is gone.
 The efficiency bench took 14.2 s of analysis per simulated us at tt on the schematic, on a lightly loaded machine (efficiency bench, tt).
+
+**ngspice stopped some converter runs with "timestep too small".** The stops are repeatable for one deck and
+one corner (the same time with KLU and with the sparse solver) but move with any change of the circuit or the
+step settings. Each came right after a 1 to 2 ns step across a comparator flip or a state change: the second
+stage of hs_cmp flipping inside one step, G3 rising at about 11 V/ns at the start of ChgL, LO asserting in
+Idle. ngspice then cuts the step to its minimum and restarts Newton from the failed iterate, so every later
+step fails too, and `resume` does not continue the run. The device that ngspice names in the message (the
+Schottky clamp, the board node, the reference) is where the last iteration ended, not a cause. Debug runs
+of the ripple bench (tt, a 3.7 to 4.2 us window) and of the light bench (ss_cold, 10 us) compared the
+remedies. A 0.1 aF shunt on each node, a clamp without its reverse diode or its substrate network, ideal
+resistors in place of rhigh and rppd, another bridge delay of d_cosim, abstol 1e-12, vntol 1 uV, itl4 10 and
+reltol 5e-4 each moved the stop or stopped earlier. First-order Gear, a 0.1 aC charge tolerance and reltol
+1e-4 passed every window tried, at 3.5, 4 and about 2 times the time points. A 1.9 ns maximum step passed
+the light run at ss_cold (466 s) but stopped the ripple window at tt. The converter benches therefore run
+through `benches/transient.py`, which reruns a deck that stopped on its time step, first at a 1.9 ns maximum
+step and then at reltol 1e-4, and prints the reruns and the CPU time of all attempts.
+
+**The block benches ran at their print step.** ngspice takes the print step as the maximum step when none is
+given, so the trip bench ran 4.3 us at 0.1 ns and took 41.6 s a run, 23 runs a CI. With a 0.5 ns maximum step
+it takes 8.9 s and the trip currents move by 0.04 mA (35.58 to 35.55 mA light, 117.93 to 117.89 mA heavy, tt,
+schematic). The comparator benches take 0.25 ns, which moves every delay of hs_cmp and ls_cmp by less than
+0.01 ns and the offsets and hysteresis by less than 0.01 mV, at 7.9 s a run against 17.7 s (tt, schematic).
 
 **The extracted core had a transistor a finger.** Magic's netlist of power_stage holds 17,956 transistors and
 vmax_sel 3,303, and a 1 us transient of the extracted vmax_sel took over 10 minutes. `layout/merge_fingers.py`
