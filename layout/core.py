@@ -337,20 +337,28 @@ def vmax_sel():
     block = Block("vmax_sel")
 
     # place the bias, comparator, select logic and switches
+    # Keep every device on SENSE side by side and its track low. Its 0.16 uA bias cannot slew long wiring, and
+    # 0.13 pF there moved the release of VMAX from 60 mV to 400 mV below VIN.
     devices = [(f"XNB{n}", "n", ("BIAS", "BIAS", "PGND", "PGND")) for n in (1, 2)]
     devices += [(f"XNA{n}", "n", ("GATE", "BIAS", "PGND", "PGND")) for n in (1, 2, 3)]
-    devices += [(f"XNS{n}", "n", ("SENSE", "BIAS", "PGND", "PGND")) for n in (1, 2)]
     devices += [(f"XNH{n}", "n", ("HYST", "BIAS", "PGND", "PGND")) for n in (1, 2)]
     devices += [("XNHS", "n", ("SENSE", "SENSEB", "HYST", "PGND"))]
-    chain = [("XI1", "SENSEB", "SENSE"), ("XI2", "SEL", "SENSEB"), ("XI3", "SELB", "SEL"), ("XI4", "GIN", "SELB"),
+    devices += [(f"XNS{n}", "n", ("SENSE", "BIAS", "PGND", "PGND")) for n in (1, 2)]
+    devices += [("XI1N", "n", ("SENSEB", "SENSE", "PGND", "PGND")), ("XI1P", "p", ("SENSEB", "SENSE", "VMAX", "VMAX"))]
+    devices += [("XPB", "p", ("SENSE", "GATE", "VOUT", "VOUT")), ("XPA", "p", ("GATE", "GATE", "VIN", "VIN"))]
+    chain = [("XI2", "SEL", "SENSEB"), ("XI3", "SELB", "SEL"), ("XI4", "GIN", "SELB"),
              ("XI5", "OUTA", "SEL"), ("XI6", "OUTB", "OUTA"), ("XI7", "GOUT", "OUTB")]
     devices += [(name + "N", "n", (out, gate, "PGND", "PGND")) for name, out, gate in chain]
-    devices += [("XPA", "p", ("GATE", "GATE", "VIN", "VIN")), ("XPB", "p", ("SENSE", "GATE", "VOUT", "VOUT"))]
     devices += [(name + "P", "p", (out, gate, "VMAX", "VMAX")) for name, out, gate in chain]
     devices += [("XSIN", "p", ("VMAX", "GIN", "VIN", "VMAX")), ("XSOUT", "p", ("VMAX", "GOUT", "VOUT", "VMAX"))]
     switch = {"per_row": ROW_FINGERS["switch"], "strap": (1000, 600)}
     placed, terminals = place(block, devices, VMAX_SEL, x=24000, options={"XSIN": switch, "XSOUT": switch})
     base = max(probe.box.top for probe in placed.values()) + 1000
+
+    # join SENSE just above the small devices, below the tracks that clear the switches
+    low = max(probe.box.top for name, probe in placed.items() if name not in ("XSIN", "XSOUT")) + 1000
+    tracks(block, [terminal for terminal in terminals if terminal[0] == "SENSE"], low)
+    terminals = [terminal for terminal in terminals if terminal[0] != "SENSE"]
 
     # stand the bias resistor at the left
     w, bends, length = VMAX_SEL["XRB"]

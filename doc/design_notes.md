@@ -149,9 +149,15 @@ With the exits gated by the state's own blank request and longer sense chains, t
 (8 us run, tt, schematic). The interlock is not in the circuit; the timed dead time is 1.65 ns at tt on the
 schematic and 1.72 ns on the extracted core (efficiency bench, tt).
 
-**vmax_sel is slow to hand VMAX back to VIN.** Its release point follows the 0.16 uA that its 14 MOhm rhigh
-sets: the output must fall 0.24 to 0.48 V below the input, and at ss with 85 C its block bench never releases.
-In the converter the release came within 3.5 us of the downward step at tt. The bias is not repaired yet.
+**The drawn vmax_sel handed VMAX back to VIN late.** On the schematic the comparator releases VMAX to VIN when
+the output falls 54 to 80 mV below the input (vmax_sel block bench, tt, ss_cold, ff_hot and ss at 85 C). On
+the extracted block it released only 402 mV below at tt and never at ss with 85 C, and VMAX drooped 1.14 V when
+the output fell from 3.3 to 1.2 V. Removing the extracted capacitors gave back the schematic figures. The
+SENSE node carries only the 0.16 uA of the bias mirror, and its terminals ran up to the tracks above the
+switches, 0.13 pF to ground. Its devices now sit side by side with their own low track, which leaves 29 fF,
+and the extracted block releases 105 to 210 mV below the input (141 mV at tt, 188 mV at ss with 85 C), with a
+droop of 47 to 67 mV. At that point the well diodes of M5 and M4P see under 0.25 V forward. The runs used a
+configuration in build/ with the extracted vmax_sel and the crossing corner added.
 
 ## Crossings
 
@@ -162,7 +168,7 @@ kit's wcs and bcs corners.
 
 | crossing | process, temperature, VIN, VDDL, passives | misses |
 |---|---|---|
-| ss_hot | ss, 85 C, 2.5 V, 1.1 V, wcs | trip_light 33.2 mA; vmax_sel never releases VMAX to VIN |
+| ss_hot | ss, 85 C, 2.5 V, 1.1 V, wcs | trip_light 33.2 mA; vmax_sel never released VMAX to VIN before its SENSE track was shortened |
 | ff_cold | ff, -20 C, 3.0 V, 1.3 V, bcs | dead delay 1.16 ns; delay lines 31.2 uA; track at 0.8 V vds 3.49 V; track at 3.3 V stopped in the clamp model that is now replaced |
 | ff_wcs | ff, 27 C, 2.8 V, 1.2 V, wcs | trip_heavy 100.8 mA, trip_light 32.2 mA; track at 3.3 V stopped in the old clamp model |
 | ss_bcs | ss, 27 C, 2.8 V, 1.2 V, bcs | trip_heavy 139.3 mA; delay lines 33.1 uA; track at 0.8 V vds 3.38 V |
