@@ -8,8 +8,8 @@ XT3 tail BIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; unit devices, 20 uA tail
 XT4 tail BIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; unit devices, 20 uA tail
 
 * input pair
-XIA fa INP tail VSS sg13_hv_nmos w=96u l=1u ng=8 ; wide and long for about 1 mV sigma offset
-XIB fb INN tail VSS sg13_hv_nmos w=96u l=1u ng=8 ; matched to XIA
+XIA fa INP tail VSS sg13_hv_nmos w=192u l=1u ng=16 ; 0.7 mV sigma of its own; wider, not longer, to keep gm
+XIB fb INN tail VSS sg13_hv_nmos w=192u l=1u ng=16 ; matched to XIA
 
 * fold bias
 XBN vcp BIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; unit sink for the fold bias
@@ -27,19 +27,20 @@ XSB3 fb vbp VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; 20 uA per side, above the full
 XSB4 fb vbp VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; 20 uA per side, above the full tail so the fold never starves
 
 * fold cascodes
-XCA da vcp fa VIN sg13_hv_pmos w=4u l=0.5u ng=1 ; short cascode keeps the preamp node fast
-XCB db vcp fb VIN sg13_hv_pmos w=4u l=0.5u ng=1 ; matched to XCA
+XCA da vcp fa VIN sg13_hv_pmos w=8u l=0.5u ng=1 ; short and wide, its gm offsets the drain capacitance of the wide pair
+XCB db vcp fb VIN sg13_hv_pmos w=8u l=0.5u ng=1 ; matched to XCA
 
 * preamp loads
-RLA da VSS VSS rhigh w=0.5u l=20u b=0 ; about 65 kOhm sets the preamp gain near 10
-RLB db VSS VSS rhigh w=0.5u l=20u b=0 ; matched to RLA
+RLA da VSS VSS rhigh w=1u l=41.7u b=0 ; 65 kOhm at twice the width and length, half the mismatch of a 0.5 um strip
+RLB db VSS VSS rhigh w=1u l=41.7u b=0 ; matched to RLA
 
 * second stage
-XET1 et vbp VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; 25 uA second stage tail
-XET2 et vbp VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; 25 uA second stage tail
-XET3 et vbp VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; 25 uA second stage tail
-XET4 et vbp VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; 25 uA second stage tail
-XET5 et vbp VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; 25 uA second stage tail
+XET1 et vbp VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; 30 uA second stage tail
+XET2 et vbp VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; 30 uA second stage tail
+XET3 et vbp VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; 30 uA second stage tail
+XET4 et vbp VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; 30 uA second stage tail
+XET5 et vbp VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; 30 uA second stage tail
+XET6 et vbp VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; sixth unit, 30 uA, holds the delay with the wider pair
 XEPA x da et et sg13_hv_pmos w=6u l=0.5u ng=1 ; small gate to keep the preamp pole fast
 XEPB ed db et et sg13_hv_pmos w=6u l=0.5u ng=1 ; matched to XEPA
 XEMD ed ed VSS VSS sg13_hv_nmos w=4u l=1u ng=1 ; wide mirror keeps its drain near the inverter threshold
@@ -62,9 +63,9 @@ XHB db n1 ht VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; matched to XHA
 
 * Pull the preamp early while ZERO selects the zero reference, so that DisL ends near zero
 * current despite the loop delay
-XZS1 zs1 BIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; three stacked units, about 7 mV early at tt
-XZS2 zs2 BIAS zs1 VSS sg13_hv_nmos w=2u l=2u ng=1 ; stacked unit
-XZS3 zs BIAS zs2 VSS sg13_hv_nmos w=2u l=2u ng=1 ; stacked unit
+XZS1 zs1 BIAS VSS VSS sg13_hv_nmos w=2.3u l=2u ng=1 ; three stacked, 15% wider than a unit for the gm of the wide pair, about 6 mV early at tt
+XZS2 zs2 BIAS zs1 VSS sg13_hv_nmos w=2.3u l=2u ng=1 ; stacked, as XZS1
+XZS3 zs BIAS zs2 VSS sg13_hv_nmos w=2.3u l=2u ng=1 ; stacked, as XZS1
 XZA da ZERO zs VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; switch only, gate at VIN level
 
 * output inverters

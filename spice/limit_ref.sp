@@ -14,8 +14,8 @@ XN4 IREF IREF VSS VSS sg13_hv_nmos w=6u l=4u ng=3     ; three fingers take 2 uA
 
 * M1 replica sink
 * Keep the replica currents flowing in every state because a gated mirror takes about 150 ns to recover.
-XN5 SINKL IREF VSS VSS sg13_hv_nmos w=12u l=4u ng=6   ; six fingers, 4 uA, light peak with loop overshoot near 40 mA
-XN6 SINKH IREF VSS VSS sg13_hv_nmos w=40u l=4u ng=20  ; twenty fingers, 13.3 uA more for heavy
+XN5 SINKL IREF VSS VSS sg13_hv_nmos w=14u l=4u ng=7   ; seven fingers, 4.67 uA, centres the light trip on 40 mA with the comparator delay
+XN6 SINKH IREF VSS VSS sg13_hv_nmos w=38u l=4u ng=19  ; nineteen fingers, 12.67 uA more, so heavy keeps its 26 fingers
 XN7 SINKL HEAVY SINKH VSS sg13_hv_nmos w=2u l=0.45u   ; heavy switch, also a cascode
 XN8 REPH VIN SINKL VSS sg13_hv_nmos w=2u l=0.45u      ; cascode
 

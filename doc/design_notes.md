@@ -132,14 +132,53 @@ tt (window bench) gave 1.42 mV for LO and 2.31 mV for HI. The preamp loads (rhig
 6 um by 0.5 um second stage add to the input pair. An input pair of twice the area, loads of four times and a
 second stage of four times gave 1.07 and 1.14 mV in the same run, but in the CI dry run of that circuit the
 0.9 to 3.0 V step settled only after 20.8 to 21.9 us at every corner (11.3 to 12.5 us before), so the change
-is not in the circuit and the rows stay open. hs_cmp gives 1.88 mV against 1.5 mV for the same reasons and is
-not resized yet, because its delay sets the peak current. ls_cmp gives 1.48 mV. The recovery tests of the
+is not in the circuit and the rows stay open. hs_cmp gave 1.88 mV against 1.5 mV for the same reasons and was
+resized, as the next entry describes. ls_cmp gives 1.48 mV. The recovery tests of the
 comparator benches held their inputs 2 mV from the trip point, which some samples crossed; they now hold 8 to
 12 mV away.
 
-**The light-range trip current cannot hold 15% in mismatch.** The 20 samples of the trip bench at tt give 111 to
-125 mA in the heavy range and 29.8 to 39.7 mA in the light range. The 1.5 mV offset budget of hs_cmp is 3 mA,
-7.5% of 40 mA, for each sigma, so the band needs a larger replica drop in the light range.
+**hs_cmp missed its offset budget and the light-range trip missed its band in mismatch.** hs_cmp gave 1.88 mV
+sigma against 1.5 mV, and the 20 samples of the trip bench at tt gave 29.8 to 39.7 mA in the light range
+against 34 to 46 mA. Pelgrom scaling with the kit's mismatch parameters at the operating point split the offset
+into the input pair (96 um by 1 um, 1.0 mV), the preamp loads (1.0 mV, because a 0.5 um wide rhigh mismatches
+by 1.7%), the fold sources (0.4 mV) and the second stage with its mirror (0.4 mV), 1.5 mV together. The input
+pair is now 192 um by 1 um and the loads 1 um by 41.7 um at the same 65 kOhm, which brings the estimate to
+1.0 mV. A pair of the same area made longer instead of wider lost 13% of its gm and added 0.9 ns of delay. The
+wider pair and loads slowed the preamp by 0.3 ns, so the fold cascodes are twice as wide and the second-stage
+tail has a sixth unit (30 uA). The three devices of the DisL zero current are 15% wider than a unit, so the zero
+trip stays where it was against the higher gm. With less offset the light range needs no larger replica drop,
+only a centre near 40 mA: the light sink of limit_ref has seven fingers (4.67 uA) instead of six, and the heavy
+sink one finger fewer, so the heavy range keeps its 26 fingers. The figures below are from the schematic. The
+cmp_hs figures and the trip figures after the change are from `signoff sim signoff/varirail.toml cmp_hs` and
+`trip` (20 samples where stated), and the trip figures before it are from the CI run recorded in the README.
+
+| figure | bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| offset sigma, 20 samples | cmp_hs | 1.88 to 1.07 mV | | |
+| delay_ns | cmp_hs | 6.86 to 6.88 | 7.54 to 7.65 | 7.34 to 7.04 |
+| hyst_mv | cmp_hs | 2.61 to 2.43 | 2.77 to 2.60 | 2.94 to 2.51 |
+| zero_trip_mv | cmp_hs | -6.12 to -6.15 | -5.37 to -5.33 | -7.82 to -7.43 |
+| iq_ua | cmp_hs | 72.3 to 77.6 | 71.1 to 76.1 | 72.2 to 78.3 |
+| trip_light_ma | trip | 35.6 to 40.1 | 35.7 to 40.6 | 35.1 to 39.1 |
+| trip_heavy_ma | trip | 117.9 to 118.4 | 117.2 to 118.0 | 116.3 to 116.2 |
+| trip_light_ma, 20 samples | trip | 29.8 to 39.7, now 37.2 to 43.1 | | |
+| trip_heavy_ma, 20 samples | trip | 111 to 125, now 112.5 to 125.1 | | |
+
+The ramp delay of hs_cmp stays above the plan's 4 ns at tt and 6 ns at ss_cold, as it was before the change.
+It is set by the second stage, whose gain node is charged by a few microamps until the input is several
+millivolts past the trip, and a larger load or a stronger first inverter made it slower. In the mismatch run
+the quiescent current of one sample reached 82 uA, against 77.6 uA nominal and the 80 uA budget. The idle
+bench gives 223.6 uA (light) and 250.5 uA (heavy) at tt, 5 to 6 uA more than the CI run in the README.
+
+At the four crossings (trip and cmp_hs benches, run once outside CI with the corners of the table under
+"Crossings") the light trip is now 37.6 mA at ss_hot, 42.9 mA at ff_cold, 36.0 mA at ff_wcs and 45.5 mA at
+ss_bcs. The heavy trip still leaves its band with ff transistors and wcs passives (101.2 mA) and with ss and bcs
+(139.8 mA), because it follows iref. The DisL zero of hs_cmp sits at -5.1 to -7.5 mV there.
+
+With both changes the light bench (1.2 V, 10 mA, light range, 2.8 V in, extracted core) ran to its end at every
+corner without a rerun: error_mv 8.66 at tt, 8.67 at ss_cold and 9.07 at ff_hot, no stale exit, and vds_max_v
+3.06, 3.21 and 3.03 V. Before, ngspice stopped the ss_cold run at 7.2 us in the clamp junction. Whether the
+new peak current moved the time steps past that stop or removed its cause is not known.
 
 **The dead time is still a timed delay (DR11).** An interlock was tried in driver_g2, driver_g4n and driver_g4p
 (their third stage waits for a sense inverter on G1 or G3), with LtoC entered at once from ChgL. The blank
