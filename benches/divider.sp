@@ -6,9 +6,16 @@ VOUT outs 0 PWL(0 0.8 1u 0.8 1.001u 3.3)
 ROUT outs vout 1
 XDIV vout fb fbh 0 divider
 
-* comparator input loads
-CFB fb 0 50f
-CFBH fbh 0 50f
+* window comparators as in the top
+Vsupply VIN 0 {vdd}
+Vddl VDDL 0 {vddl}
+Xbias VIN 0 BIASN BIASP bias
+Vref ref_src 0 0.5
+Rref ref_src REF 1k
+Xlo REF fb LO VIN VDDL 0 BIASP win_cmp
+Xhi fbh REF HI VIN VDDL 0 BIASP win_cmp
+Clo LO 0 6f
+Chi HI 0 12f
 
 .control
 set num_threads=1

@@ -6,20 +6,20 @@ XT1 tail BIAS VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; unit devices, 10 uA tail
 XT2 tail BIAS VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; unit devices, 10 uA tail
 
 * input pair
-XIA da INP tail VIN sg13_hv_pmos w=64u l=2u ng=4 ; long for about 0.6 mV sigma offset
-XIB db INN tail VIN sg13_hv_pmos w=64u l=2u ng=4 ; matched to XIA
+XIA da INP tail VIN sg13_hv_pmos w=128u l=1u ng=8 ; same 128 um2 as before at half the length, Id/gm 47 mV so the loads count less
+XIB db INN tail VIN sg13_hv_pmos w=128u l=1u ng=8 ; matched to XIA
 
 * preamp loads
-RLA da VSS VSS rhigh w=0.5u l=28u b=0 ; about 90 kOhm keeps the drain near 0.45 V
-RLB db VSS VSS rhigh w=0.5u l=28u b=0 ; matched to RLA
+RLA da VSS VSS rhigh w=1.5u l=140u b=0 ; 134 kOhm, drain near 0.65 V for a gain of 14, and 200 um2 for 0.2 mV of offset
+RLB db VSS VSS rhigh w=1.5u l=140u b=0 ; matched to RLA
 
 * second stage
 XET1 et BIAS VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; unit devices, 10 uA second stage tail
 XET2 et BIAS VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; unit devices, 10 uA second stage tail
-XEPA x da et et sg13_hv_pmos w=6u l=0.5u ng=1 ; small gate to keep the preamp pole fast
-XEPB ed db et et sg13_hv_pmos w=6u l=0.5u ng=1 ; matched to XEPA
-XEMD ed ed VSS VSS sg13_hv_nmos w=4u l=1u ng=1 ; wide mirror keeps its drain near the inverter threshold
-XEMX x ed VSS VSS sg13_hv_nmos w=4u l=1u ng=1 ; matched to XEMD
+XEPA x da et et sg13_hv_pmos w=8u l=1u ng=1 ; 8 um2, its offset counts behind the preamp gain of 14
+XEPB ed db et et sg13_hv_pmos w=8u l=1u ng=1 ; matched to XEPA
+XEMD ed ed VSS VSS sg13_hv_nmos w=8u l=2u ng=1 ; 16 um2 for matching, same W/L keeps its drain near the inverter threshold
+XEMX x ed VSS VSS sg13_hv_nmos w=8u l=2u ng=1 ; matched to XEMD
 
 * output inverters
 XN1 n1 x VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 ; small first inverter loads the gain node lightly

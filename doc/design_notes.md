@@ -127,15 +127,42 @@ into FB, and the divider settles in about 0.4 us, so HI was asserted at the rele
 against the preset. The benches now ramp VIN in 0.5 us, the preset from 0.5 to 0.8 us and VDDL from 1.6 to
 1.8 us, and release the preset at 2.5 us. The efficiency bench integrates from 2.5 us to 42.5 us.
 
-**The window comparators' offset is 1.4 to 2.3 mV sigma against a 1 mV budget.** A 20-sample mismatch run at
-tt (window bench) gave 1.42 mV for LO and 2.31 mV for HI. The preamp loads (rhigh, 0.5 um by 28 um) and the
-6 um by 0.5 um second stage add to the input pair. An input pair of twice the area, loads of four times and a
-second stage of four times gave 1.07 and 1.14 mV in the same run, but in the CI dry run of that circuit the
-0.9 to 3.0 V step settled only after 20.8 to 21.9 us at every corner (11.3 to 12.5 us before), so the change
-is not in the circuit and the rows stay open. hs_cmp gave 1.88 mV against 1.5 mV for the same reasons and was
-resized, as the next entry describes. ls_cmp gives 1.48 mV. The recovery tests of the
-comparator benches held their inputs 2 mV from the trip point, which some samples crossed; they now hold 8 to
-12 mV away.
+**The window comparators' offset was 1.4 to 2.3 mV sigma against a 1 mV budget.** A 20-sample mismatch run at
+tt (window bench) gave 1.42 mV for LO and 2.31 mV for HI. Scaled with the kit's mismatch parameters, the preamp
+loads (rhigh, 0.5 um by 28 um) gave 1.43 mV at the input, the second-stage mirror 0.83 mV, the second-stage
+pair 0.60 mV and the input pair 0.58 mV, because the input pair ran at an Id/gm of 70 mV and the preamp gain was
+only 6.4. The input pair keeps its 128 um2 at half the length (128 um by 1 um), which lowers Id/gm to 47 mV. The
+loads are 1.5 um by 140 um (134 kOhm, drains at 0.65 V), which gives a preamp gain of 13.7, the second-stage
+pair is 8 um by 1 um and the mirror 8 um by 2 um. The estimate is 0.70 mV (input pair 0.60, loads 0.23, mirror
+0.21, second stage 0.17), and the window bench gives 0.62 mV for LO and 0.72 mV for HI (tt, 20 samples). The
+input pair's gate capacitance falls from 325 to 243 fF. The delay of the cmp_win bench rises from 13.2 to
+24.3 ns at tt, from 15.1 to 31.2 ns at ss_cold and from 13.8 to 19.9 ns at ff_hot.
+
+**The step leaves only a few millivolts at the bottom of the band.** At 3.0 V out and 2.5 V in, LO sits 25 mV
+below the reference, and each ChgL lets the output fall another 11 mV at 10 mA. Any lag of FB behind VOUT adds
+to this, and once the lowest output reaches 2.95 V, settle_us jumps from about 11 us to the end of the run.
+The lag comes from the comparator inputs (gate to n-well, and half of the gate to source) against the 190 kOhm
+of the divider. On a 0.1 V/us ramp (window_lag bench, tt, 2.5 V in) it is 69 ns for the first cut, 83 ns for
+the new comparator and 115 ns for the earlier one of twice the area. In the step bench at tt, the first cut
+raised LO at 2.968 V and the output fell to 2.956 V (settle_us 11.61). The earlier larger comparator raised LO
+at 2.959 V and let the output fall to 2.945 V (settle_us 999, so the output never settled). The new comparator
+with the old divider reached 2.950 V (settle_us 21.9). The larger comparator failed the step through this lag,
+not through its delay, and it failed the same way with the kit's Schottky cell in lx_clamp. The divider's
+speed-up capacitor is now a 12 um square, which holds the lag within 7.4 ns at tt, ss_cold and ff_hot
+(window_lag bench). After a 50 mV output step in 100 ns, FB overshoots by 0.7 mV at tt and 3.3 mV at ss_cold,
+referred to the output. The divider bench now loads FB and FBH with the two comparators instead of 50 fF each.
+There a 2.5 V output step in 1 ns leaves FB 33% high after 5 ns and 11% high after 50 ns (tt), against 40% and
+31% low with the old capacitor.
+
+With both changes, the step bench (extracted core) gives settle_us 12.50 at ss_cold and 11.26 at ff_hot. LO now
+rises at 2.970 V and 2.971 V, and the lowest output is 2.958 V and 2.959 V (tt and ss_cold). At tt, ngspice
+stopped twice on its time step in the Schottky clamp (at 18.2 us and 21.4 us). The third attempt, at reltol
+1e-4, gave settle_us 11.61. signoff voided that run because the runner repeated ngspice's stop message, and
+the runner now reports only the time of each stop (see "Run time").
+
+hs_cmp gave 1.88 mV against 1.5 mV for the same reasons as the window comparators did and was resized, as the
+next entry describes. ls_cmp gives 1.48 mV. The recovery tests of the comparator benches
+held their inputs 2 mV from the trip point, which some samples crossed. They now hold 8 to 12 mV away.
 
 **hs_cmp missed its offset budget and the light-range trip missed its band in mismatch.** hs_cmp gave 1.88 mV
 sigma against 1.5 mV, and the 20 samples of the trip bench at tt gave 29.8 to 39.7 mA in the light range
