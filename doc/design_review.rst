@@ -171,5 +171,6 @@ yet and stands in ``signoff/pending``.
      - The Schottky drop takes M1 and M3 above 3.3 V at 3.0 V in.
      - Device overstress over life
      - Clamps sized for the margin, else cascoded switches.
-     - lx_clamp bench rows clamp_m1_vds to clamp_m5_vds at 3.0 V in: 3.41 to 3.60 V, pending; the cascode
-       is not designed.
+     - lx_clamp bench rows clamp_m1_vds to clamp_m5_vds at 3.0 V in: 3.41 to 3.60 V, pending. A cascoded
+       M1 and M3 were tried on the schematic (2.12 to 2.55 V, 70.92% at tt) and are not in the circuit,
+       for the reasons in the design notes; cascode stays pending.

@@ -107,6 +107,51 @@ by 0.1 V through the vmax_sel switch. At 3.0 V in this still leaves M1, M2 and M
 only 0.03 V while doubling the leakage, so the 3.3 V rows at 3.0 V in need cascoded switches, which are not
 designed yet.
 
+**A cascoded M1 and M3 hold the stress on the schematic (DR14).** A copy of power_stage was tried in which M1 sits over a PMOS cascode M1C with its gate on PGND, and M3 under an NMOS cascode M3C with
+its gate on VIN. M1 and M1C are each twice the plain M1 (0.544 ohm together), and M3 is 1.5 times and M3C three
+times the plain M3 (0.259 ohm together), so ChgL conducts as before (power_ron bench, tt). The replica of M1
+follows with two fingers of M1 under two of M1C, which keeps the ratio at 6000 (6027 at tt), and the sense
+switch MS1 gets its own cascode, so hs_cmp still sees the drop of the whole stack at LX1. Two things let the
+inner nodes follow the dead-time edge in the lx_clamp bench at tt. With M1C as one instance of 12000 fingers in
+a well of its own on the inner node, M1 saw 3.30 V, and with the same instance in the VIN well 3.17 V. The
+kit's model lumps a gate resistance into each instance, so the edge lifts the internal gate of a very large
+one. A single M3C of 3600 fingers let the inner node of M3 follow LX2 to 3.45 V, and with that resistance set
+to zero in a copy of the model the node stayed at 2.35 V (a 0.5 ns ramp to 3.5 V on LX2 alone). M1C is therefore twelve instances of 1000 fingers
+in the VIN well, and M3C six of 600. The plain switches are single instances as well, so their gates carry
+the same lumped resistance in every run, which has not been examined.
+
+The copy ran from a configuration in build/ that put it in place of power_stage, with copies of the benches that
+take each device's drain-source voltage from the inner nodes, and it is not kept in the sources. At 3.0 V in with 140 mA through the clamps, the schematic gives the following (lx_clamp bench).
+
+| device | tt (V) | ss_cold (V) |
+|---|---|---|
+| M1 / M1C | 2.19 / 1.37 | 2.12 / 1.49 |
+| M3 / M3C | 2.55 / 1.38 | 2.48 / 1.51 |
+| MS1 / its cascode | 1.90 / 1.65 | 1.80 / 1.77 |
+| M2 and MS2, not cascoded | 3.44 | 3.48 |
+| M5, not cascoded | 3.45 | 3.48 |
+
+M2, MS2 and M5 see VIN plus the clamp drop only when reverse current of CtoL is cut off, so they need the
+same cascode to hold the clamp rows. Sized as the M3 stack, an M2 stack would add about 0.4 mW by hand
+(half again the charge on G2, and the cascode's channel on LX1 charged at every ChgL), about one more point of
+efficiency; it was not simulated. The cost of the two stacks was measured at tt. Gate charge per
+cycle rises from 82 to 138 pC on G1 and from 50 to 68 pC on G3, and the 10 to 90% turn-off of G1 slows from 0.58
+to 1.04 ns, while the half-swing delays of the drivers stay within 0.02 ns (power_drive bench, schematic). The
+switching nodes carry more capacitance while the cascodes conduct, 52 pF in place of 6 pF at LX1 over a swing
+to VIN and 60 pF in place of 10 pF at LX2 below VIN less a threshold (small-signal, switches off, 2.8 V). The
+efficiency is 70.92% against 71.87% for the plain stage in the README results, about 0.45 mW more input
+power (efficiency bench, tt, schematic), with hs_cmp and limit_ref as they were before their resize, and
+no device sees more than 2.80 V in that run (M1 2.00, M1C 1.19, M3 2.09, M3C 0.81 V). At 0.8 V out and
+3.0 V in, where the release runs CtoL and DisL, the worst is M2 at 3.07 V, with M1 at 2.23 V and M3 at 2.21 V
+(track bench, tt, schematic). In the light-range ripple run at 3.0 V in the worst is 3.00 V (M2 and M5 at
+VIN, M1 2.29 V, M1C 2.04 V, M3 1.81 V) and the ripple is 25.4 mVpp, but 46 of 92 LtoC states end early, every
+other one about 16 ns after its entry with 34 mA or so still in the coil, after which ChgL runs again
+(ripple bench, tt, schematic). The cause is not known. The plain stage has no ripple figure at tt to compare,
+because that run stopped in the clamps before the runner reran it, and the heavy-range efficiency run of the cascoded stage has no such
+exit. The attempt is not in the circuit. The drawn core does not have the cascodes. It would need the two stacks, the replica and the sense cascode drawn, which roughly
+doubles the switch width (49,350 to 101,310 um) and so the area of power_stage (0.10 mm2 now), and
+driver_g1 would see 1.7 times its load. The rows of M2 and M5 would still need their own stacks.
+
 **The transient stops in the Schottky clamps.** ngspice stops with "timestep too small" at a junction of the
 clamp: at 3.6 us of the down-step run and 18.8 us of the efficiency run with a loosened charge tolerance or
 abstol of 1 nA, and with abstol back at 0.1 nA, 400 Newton iterations a time point and a 10 pS gmin still at
