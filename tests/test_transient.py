@@ -76,13 +76,19 @@ def run_folder(tmp_path, monkeypatch):
     return deck, header, folder, tools, monkeypatch
 
 
-def test_a_time_step_stop_is_run_again(run_folder):
+def run_with(run_folder, script):
+    """Run the deck with a fake ngspice that runs script."""
     deck, header, folder, tools, monkeypatch = run_folder
-    # stop on the first call only, as ngspice does when it exits normally after an aborted tran
-    fake_ngspice(tools, 'if [ -f first ]; then echo done; else touch first; '
-                        'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06, timestep = 2.5e-21"; fi\n')
+    fake_ngspice(tools, script)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    attempts, cpu = transient.run(ROOT, deck, header, "/cells.spice", str(folder))
+    return transient.run(ROOT, deck, header, "/cells.spice", str(folder))
+
+
+def test_a_time_step_stop_is_run_again(run_folder):
+    folder = run_folder[2]
+    # stop on the first call only, as ngspice does when it exits normally after an aborted tran
+    attempts, cpu = run_with(run_folder, 'if [ -f first ]; then echo done; else touch first; '
+                                         'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06, timestep = 2.5e-21"; fi\n')
     assert attempts == 2
     assert cpu >= 0.0
     assert "tran 1n 10u 0 1.9n" in open(folder / "run.sp").read()
@@ -91,25 +97,16 @@ def test_a_time_step_stop_is_run_again(run_folder):
 
 
 def test_stops_in_every_attempt_fail(run_folder):
-    deck, header, folder, tools, monkeypatch = run_folder
-    fake_ngspice(tools, 'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06"\n')
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(transient.TransientError):
-        transient.run(ROOT, deck, header, "/cells.spice", str(folder))
+        run_with(run_folder, 'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06"\n')
 
 
 def test_another_ngspice_failure_is_not_run_again(run_folder):
-    deck, header, folder, tools, monkeypatch = run_folder
-    fake_ngspice(tools, 'echo "Error: unknown subckt"; exit 1\n')
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(transient.TransientError, match="failed"):
-        transient.run(ROOT, deck, header, "/cells.spice", str(folder))
-    assert "tran 1n 10u 0 2.0n" in open(folder / "run.sp").read()
+        run_with(run_folder, 'echo "Error: unknown subckt"; exit 1\n')
+    assert "tran 1n 10u 0 2.0n" in open(run_folder[2] / "run.sp").read()
 
 
 def test_a_stop_without_its_time_fails(run_folder):
-    deck, header, folder, tools, monkeypatch = run_folder
-    fake_ngspice(tools, 'echo "Timestep too small"\n')
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(transient.TransientError, match="without its time"):
-        transient.run(ROOT, deck, header, "/cells.spice", str(folder))
+        run_with(run_folder, 'echo "Timestep too small"\n')
