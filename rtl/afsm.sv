@@ -54,7 +54,10 @@ module afsm (
   end
 
   // Process substate exits, each after its blank acknowledge
-  assign leave_idle = idle & en & (lo | hi);
+  // Leave Idle only once the dead time that entered it has ended. Otherwise LO rising during that dead time
+  // sets the Idle dead time before the latches above reopen, the stale sample sends Idle back to itself, and
+  // the machine stops.
+  assign leave_idle = idle & ~dead & en & (lo | hi);
   assign leave_chgl = chgl & back & hsc;
   assign leave_ltoc = ltoc & back & (lsc | hi);
   assign leave_ltov = ltov & back & lsc;

@@ -1,0 +1,30 @@
+"""afsm leaves Idle when LO rises in the dead time that enters it"""
+import os
+import subprocess
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+BENCH = os.path.join(HERE, "cases", "afsm_idle_race.sv")
+CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
+VIEWS = {
+    "rtl": [os.path.join(ROOT, "rtl", "afsm.sv")],
+    "mapped": [os.path.join(ROOT, "build", "rtl", "afsm_mapped.v"), os.path.join(ROOT, "build", "rtl", "sg13g2_cells.v"),
+               os.path.join(CELLS, "sg13g2_udp.v")],
+}
+
+
+@pytest.mark.parametrize("view", sorted(VIEWS))
+def test_idle_race_reaches_chgl(view, tmp_path):
+    sources = VIEWS[view]
+    missing = [path for path in sources if not os.path.exists(path)]
+    assert not missing, f"missing {missing}; make rtl builds the mapped netlist"
+    print(f"running the Idle race on the {view} view")
+    binary = tmp_path / "race"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), BENCH, *sources], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=60)
+    print(result.stdout)
+    assert result.returncode == 0
+    assert "afsm_idle_race: PASS" in result.stdout
+    assert "FAIL" not in result.stdout

@@ -25,6 +25,16 @@ level shifters are held off by OFF for the whole interval.
 **The co-simulation slowed the transient by half.** XSPICE devices lower the transient tolerance `trtol` to 1.
 `xtrtol=7` restores the default for them and cut a 1.5 us run from 36 s to 22 s with the same waveforms.
 
+**The machine stopped in Idle when LO rose in the dead time before it.** In the 0.9 to 3.0 V step at ss_cold the
+first pulse ended at zero current just as the reference stepped, and LO rose during the LtoC dead time, after
+the sample latches had closed (CI run on a clean clone, step bench, ss_cold, extracted core). Idle was entered
+with LO already high, its exit set the Idle dead time before the LtoC dead time had cleared, so the latches
+never reopened. The stale sample then sent Idle back to itself, and the output fell to -0.59 V by 20 us. Idle
+now waits for the dead time that entered it to end before it can be left. `tests/cases/afsm_idle_race.sv`
+replays the sequence on the RTL and the mapped netlist, and the state machine before the change stops in Idle
+there. The latches still reopen while a dead time ends, so a window bit that changes at that instant is the
+metastable sample that the mutual-exclusion elements of the zones are to settle.
+
 ## Converter
 
 **The output collapsed at the first time step.** The `.ic` of the output also named the node between the
