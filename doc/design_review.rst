@@ -142,8 +142,10 @@ yet and stands in ``signoff/pending``.
      - 2 ns maximum step in the converter decks, the preset ramp moved away from the release of por, the
        R3.1 repair that ended the chatter of the light range, and every signoff configuration run side by
        side.
-     - The efficiency bench prints cpu_s_per_us, the deck benches ngspice's analysis time per simulated
-       us; the CI minutes are recorded with each run.
+     - Every converter bench is a command (benches/converter.py, benches/efficiency.py) that prints
+       cpu_s_per_us and its reruns, and the block benches have a maximum step. A clean-clone CI takes 44 to 54
+       minutes, not the 30 of the target, because the transients that ngspice stops on their time step are
+       run again (see the design notes); open.
    * - DR10
      - LX2 had no clamp to ground, so the reverse current of CtoL pulled it near -2 V.
      - Destructive

@@ -326,6 +326,21 @@ the light run at ss_cold (466 s) but stopped the ripple window at tt. The conver
 through `benches/transient.py`, which reruns a deck that stopped on its time step, first at a 1.9 ns maximum
 step and then at reltol 1e-4, and prints the reruns and the CPU time of all attempts.
 
+**Two ss_cold runs stop in every attempt.** In the clean-clone runs of the whole CI the runner carried the
+ripple runs at tt and ss_cold, the light run at ss_cold and the step run at tt through their stops, but the
+extracted view of the efficiency run at ss_cold stopped at 34.1 us, 12.2 us and 2.0 us, and the step run at
+ss_cold at 11.7 us, 14.5 us and 2.0 us. The third attempt of both stops at the same instant, where HEAVY ramps
+through its level shifter in 100 ns at the start of the run and holds the shifter near its switching point.
+The light run, with HEAVY low, passes that instant at reltol 1e-4. Runs of the two decks to 2.6 us at reltol
+1e-4 passed it once HEAVY and EN rise in 1 ns, as logic outputs do, and stopped there again with 10 ns (debug
+runs outside CI, ss_cold). A maximum step of 1.8 or 1.7 ns stopped the step run at 23.6 us and 15.5 us and the
+efficiency run at 2.0 us, and first-order Gear stopped the efficiency run at 2.0 us as well, though it carried the step run to its end
+in 3,087 s of analysis, against 1,236 s for the run with faster logic edges below. With 1 ns edges the
+whole runs at ss_cold finished in their first attempt (2 ns, reltol 1e-3): the step settled in 12.33 us and
+the extracted efficiency was 72.17%, with a gate dead time of 2.11 to 2.13 ns and a worst drain-source voltage
+of 3.52 V (step) and 3.36 V (efficiency) (debug runs outside CI, extracted core). Faster edges on the logic pins
+of the benches are the next change to the runs, and are not in the benches yet.
+
 **The block benches ran at their print step.** ngspice takes the print step as the maximum step when none is
 given, so the trip bench ran 4.3 us at 0.1 ns and took 41.6 s a run, 23 runs a CI. With a 0.5 ns maximum step
 it takes 8.9 s and the trip currents move by 0.04 mA (35.58 to 35.55 mA light, 117.93 to 117.89 mA heavy, tt,
