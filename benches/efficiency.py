@@ -14,13 +14,6 @@ ILOAD = 20e-3
 VIEWS = ("extracted", "schematic")
 
 
-def required(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"efficiency.py: {name} is not set")
-    return value
-
-
 def schematic_netlist(root, netlist, folder):
     """Copy of the netlist with every extracted cell (devices marked pre_layout=0) as its schematic."""
     with open(netlist) as handle:
@@ -45,19 +38,15 @@ def schematic_netlist(root, netlist, folder):
 
 
 def figures_of(folder, vddl, cpu_seconds):
-    waves = measure.read_raw(os.path.join(folder, "wave.raw"))
-    figures = measure.bench_figures("efficiency", waves, vddl, iload=ILOAD, start=START_US * 1e-6)
-    simulated_us = waves["time"][-1] * 1e6
-    figures["analysis_s_per_us"] = measure.analysis_per_us(os.path.join(folder, "efficiency.log"), waves["time"][-1])
-    figures["cpu_s_per_us"] = cpu_seconds / simulated_us
-    return figures
+    return measure.run_figures("efficiency", folder, "efficiency.log", vddl, cpu_seconds, iload=ILOAD,
+                               start=START_US * 1e-6)
 
 
 def main():
     root = os.getcwd()
-    top = required("SIGNOFF_DIR")
-    vddl = float(required("SIGNOFF_VDDL"))
-    netlist = required("SIGNOFF_NETLIST")
+    top = transient.required("SIGNOFF_DIR")
+    vddl = float(transient.required("SIGNOFF_VDDL"))
+    netlist = transient.required("SIGNOFF_NETLIST")
 
     # Run the netlist as signoff gives it (the drawn core extracted) and its schematic copy side by side
     netlists = {"extracted": netlist}
@@ -65,7 +54,7 @@ def main():
         os.makedirs(os.path.join(top, view), exist_ok=True)
     netlists["schematic"] = schematic_netlist(root, netlist, os.path.join(top, "schematic"))
     deck = os.path.join(root, "benches", "efficiency.sp")
-    header = required("SIGNOFF_HEADER")
+    header = transient.required("SIGNOFF_HEADER")
 
     def run_view(view):
         print(f"efficiency.py: running the {view} view", file=sys.stderr)

@@ -214,6 +214,16 @@ def switch_nodes(waves):
             "vds_max_v": float(drain_source.max()), "lx_beyond_v": float(beyond.max())}
 
 
+def run_figures(bench, folder, log_name, vddl, cpu_seconds, **options):
+    """The bench's figures from folder/wave.raw, with ngspice's analysis time and the CPU time per simulated us."""
+    waves = read_raw(os.path.join(folder, "wave.raw"))
+    figures = bench_figures(bench, waves, vddl, **options)
+    simulated = waves["time"][-1]
+    figures["analysis_s_per_us"] = analysis_per_us(os.path.join(folder, log_name), simulated)
+    figures["cpu_s_per_us"] = cpu_seconds / (simulated * 1e6)
+    return figures
+
+
 def analysis_per_us(log_path, simulated):
     """Seconds of ngspice's analysis per simulated microsecond, from its log with rusage time.
 

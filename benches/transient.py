@@ -16,6 +16,14 @@ class TransientError(Exception):
     pass
 
 
+def required(name):
+    """A setting that signoff passes in the environment; the bench stops without it."""
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"{os.path.basename(sys.argv[0])}: {name} is not set")
+    return value
+
+
 def board(root):
     """benches/board.inc with the project's paths made absolute."""
     with open(os.path.join(root, "benches", "board.inc")) as handle:
@@ -93,7 +101,7 @@ def keep_log(folder, log_name, number):
 
 def stall_time(text):
     """The simulated time at which ngspice stopped, as it printed it."""
-    match = re.search(STALL + r"; time = (\S+),?", text)
+    match = re.search(STALL + r"; time = ([^,\s]+)", text)
     if not match:
         raise TransientError("ngspice reported a time-step stop without its time")
-    return match.group(1).rstrip(",")
+    return match.group(1)
