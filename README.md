@@ -33,7 +33,7 @@ converter benches simulate; the efficiency bench also runs the schematic of the 
 
 ## Results
 
-Every figure below is from one `bash .ci/run` of commit 4c59214 on a clean clone (54 minutes on 8 cores, with two debug simulations beside it for part of the run; 44 minutes for the run of the commit before the Idle repair), from
+Every figure below is from one `bash .ci/run` of commit f144e57 on a clean clone (46 minutes on 8 cores; the run of 4c59214 gave the same figures), from
 `signoff run signoff/varirail.toml`. The drawn core (power_stage, vmax_sel, drivers, level shifters) is its
 Magic extraction with the fingers merged ("extracted"); every other block is its schematic, with the state
 machine in d_cosim. The efficiency bench also runs the schematic of the drawn blocks beside it ("schematic").
@@ -62,7 +62,7 @@ signoff/pending lists every row that is not met, with its reason.
 | clamp_m3_vds | M3 with 140 mA through the clamp, 3.0 V in | 3.3 V | 3.55 | 3.60 | 3.50 |
 
 The gate dead time from M3 off to M4 on is 1.72 ns at tt and 1.58 ns at ff_hot on the extracted core (1.65 and
-1.47 ns on the schematic), and 2.11 to 2.13 ns at ss_cold in efficiency runs outside CI, above the 2 ns of the
+1.47 ns on the schematic), and 2.11 to 2.13 ns at ss_cold in efficiency runs outside CI (extracted), above the 2 ns of the
 plan. CPU seconds per simulated us, all attempts of a run included, were 17.3 (efficiency,
 extracted, tt), 10.5 to 11.5 (downstep), 11.5 to 22.8 (track), 33 to 110 (light), 47 to 62 (ripple) and 26 to 46
 (step) on the loaded machine of that run. The ripple, light and step benches reran a transient that ngspice
