@@ -15,9 +15,11 @@ Vddl_meter vddl_src VDDL 0
 * reference at one quarter through 1 kOhm
 Rref ref_src REF 1k
 
-* logic pins rise once the logic rail is up, through 1 kOhm
-Vheavy heavy_src 0 pwl(0 0 1.9u 0 2u {heavy*vddl})
-Ven en_src 0 pwl(0 0 1.9u 0 2u {en*vddl})
+* logic pins rise once the logic rail is up, through 1 kOhm, with the 1 ns edge of a logic output:
+* a 100 ns ramp holds the level shifters of HEAVY and EN half-switched for tens of ns and stopped
+* the ss_cold transient there with "timestep too small" (doc/design_notes.md, "Run time")
+Vheavy heavy_src 0 pwl(0 0 1.999u 0 2u {heavy*vddl})
+Ven en_src 0 pwl(0 0 1.999u 0 2u {en*vddl})
 Rheavy heavy_src HEAVY 1k
 Ren en_src EN 1k
 
