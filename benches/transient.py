@@ -24,11 +24,16 @@ def required(name):
     return value
 
 
-def board(root):
-    """benches/board.inc with the project's paths made absolute."""
+def board(root, top=None):
+    """benches/board.inc with the project's paths made absolute, and the top from top where given."""
     with open(os.path.join(root, "benches", "board.inc")) as handle:
         text = handle.read()
-    return text.replace("$ROOT", root).replace(".include spice/", f".include {root}/spice/")
+    text = text.replace("$ROOT", root)
+    if top:
+        if ".include spice/varirail.sp" not in text:
+            raise TransientError("board.inc does not include spice/varirail.sp")
+        text = text.replace(".include spice/varirail.sp", f".include {top}")
+    return text.replace(".include spice/", f".include {root}/spice/")
 
 
 def header_params(header):
@@ -37,7 +42,7 @@ def header_params(header):
         return [line.rstrip("\n") for line in handle if re.match(r"\s*\.param\s", line, flags=re.I)]
 
 
-def deck_text(root, deck, header, netlist, max_step_ns, reltol):
+def deck_text(root, deck, header, netlist, max_step_ns, reltol, top=None):
     """A converter deck made to run on its own: header, netlist, board, and the attempt's step settings."""
     with open(deck) as handle:
         lines = handle.read().split("\n")
@@ -45,7 +50,7 @@ def deck_text(root, deck, header, netlist, max_step_ns, reltol):
     tran = 0
     for line in lines[1:]:
         if re.match(r"\s*\.include\s+benches/board\.inc\s*$", line, flags=re.I):
-            body.append(board(root))
+            body.append(board(root, top))
         elif re.match(r"\s*tran\s", line):
             fields = line.split()
             if len(fields) != 5:
@@ -66,13 +71,13 @@ def deck_text(root, deck, header, netlist, max_step_ns, reltol):
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{text}\n{params}\n.end\n"
 
 
-def run(root, deck, header, netlist, folder, log_name="run.log", attempts=ATTEMPTS):
+def run(root, deck, header, netlist, folder, log_name="run.log", attempts=ATTEMPTS, top=None):
     """Run a deck in folder until one attempt finishes. Returns (attempts used, CPU seconds of every attempt)."""
     cpu = 0.0
     for number, (max_step_ns, reltol) in enumerate(attempts, start=1):
         path = os.path.join(folder, "run.sp")
         with open(path, "w") as handle:
-            handle.write(deck_text(root, deck, header, netlist, max_step_ns, reltol))
+            handle.write(deck_text(root, deck, header, netlist, max_step_ns, reltol, top))
         print(f"transient.py: {os.path.basename(deck)} attempt {number}, {max_step_ns} ns maximum step, reltol {reltol:g}",
               file=sys.stderr)
         with open(os.path.join(folder, log_name), "w") as log:

@@ -110,3 +110,11 @@ def test_another_ngspice_failure_is_not_run_again(run_folder):
 def test_a_stop_without_its_time_fails(run_folder):
     with pytest.raises(transient.TransientError, match="without its time"):
         run_with(run_folder, 'echo "Timestep too small"\n')
+
+
+def test_deck_takes_another_top_where_given(tmp_path):
+    deck = write(tmp_path / "deck.sp", DECK)
+    header = write(tmp_path / "header.spice", ".param vdd=2.5\n")
+    text = transient.deck_text(ROOT, deck, header, "/cells.spice", 2.0, 1e-3, top="/run/varirail_offset.sp")
+    assert ".include /run/varirail_offset.sp" in text
+    assert f".include {ROOT}/spice/varirail.sp" not in text

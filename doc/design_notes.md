@@ -338,8 +338,20 @@ efficiency run at 2.0 us, and first-order Gear stopped the efficiency run at 2.0
 in 3,087 s of analysis, against 1,236 s for the run with faster logic edges below. With 1 ns edges the
 whole runs at ss_cold finished in their first attempt (2 ns, reltol 1e-3): the step settled in 12.33 us and
 the extracted efficiency was 72.17%, with a gate dead time of 2.11 to 2.13 ns and a worst drain-source voltage
-of 3.52 V (step) and 3.36 V (efficiency) (debug runs outside CI, extracted core). Faster edges on the logic pins
-of the benches are the next change to the runs, and are not in the benches yet.
+of 3.52 V (step) and 3.36 V (efficiency) (debug runs outside CI, extracted core). HEAVY and EN on the board
+(benches/board.inc) now rise in 1 ns.
+
+**The switch nodes ring in Idle, and the sense comparators toggle with them.** When a pulse ends, the coil rings
+with the capacitance of the off switch nodes at about 33 MHz, LX1 against LX2 with 0.5 V amplitude, and with
+its 2.07 Ohm the ring has a Q near 200. It couples into SNSH (45 mV) and SNSL (6 mV) through the off sense
+switches, so hs_cmp toggled 81 times and ls_cmp 38 times in 170 ns of Idle, and ngspice took 0.35 ns steps
+there against 0.11 ns in the pulses (ripple bench, tt, extracted, a 3.2 to 3.44 us window). The state machine
+ignores both comparators in Idle, so the toggling is a cost of the simulation, not a fault. A 16 um NMOS from
+LX2 to ground, about 300 Ohm and driven from the Idle state, stopped the ring and the toggling and ran the
+whole ripple bench at tt without a rerun at 30.3 s per simulated us (13.8 mVpp), but cut the extracted
+efficiency at tt from 71.74% to 71.32%, because every Idle discharged the common mode of both switch nodes,
+about 35 pF, which ChgL then charged again from the input (ripple and efficiency benches, tt, extracted, runs
+outside CI). The damper is not in the circuit.
 
 **The block benches ran at their print step.** ngspice takes the print step as the maximum step when none is
 given, so the trip bench ran 4.3 us at 0.1 ns and took 41.6 s a run, 23 runs a CI. With a 0.5 ns maximum step
