@@ -119,7 +119,8 @@ def main(argv=None):
     for name, value in figures[first].items():
         print(f"{name} = {value:.6g}")
     if first != "schematic" and "schematic" in figures:
-        for name in ("eta_pct", "dead_min_ns", "dead_max_ns", "stale_exits", "vds_max_v", "cpu_s_per_us", "reruns"):
+        for name in ("eta_pct", "dead_min_ns", "dead_max_ns", "dead_gate_min_ns", "dead_gate_max_ns", "stale_exits",
+                     "vds_max_v", "cpu_s_per_us", "reruns"):
             print(f"schematic_{name} = {figures['schematic'][name]:.6g}")
 
 

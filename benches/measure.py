@@ -14,6 +14,10 @@ SHORT_CHARGE = 0.6           # a ChgL that ends below this share of the peak is 
 FAR_FROM_ZERO = 0.25         # an exit at zero current beyond this share of the peak is stale
 BAND_V = 0.05                # step settling band
 RELEASE_S = 2.5e-6           # board.inc presets the output until t_release
+SWITCH_VT = 0.6              # hv MOS threshold at tt, 0.62 V (n) and 0.65 V (p) at 0.22 uA a square
+HANDOVER_S = 20e-9           # widest gate-to-gate interval taken as one handover
+# Switches that hand over between ChgL and LtoC: (outgoing, incoming), both ways
+HANDOVERS = (("m3", "m4"), ("m1", "m2"), ("m4", "m3"), ("m2", "m1"))
 
 # Bench conditions: range, reference step (from, to) and the span of the mean output
 BENCHES = {
@@ -255,6 +259,63 @@ def dead_times(waves, after=0.0):
     return np.array(deads)
 
 
+def gate_overdrives(waves, threshold=SWITCH_VT):
+    """Gate drive of each switch beyond its threshold, from the nodes at its terminals; above zero is on."""
+    lx1 = wave(waves, "v(lx1)")
+    lx2 = wave(waves, "v(lx2)")
+    vin = wave(waves, "v(vin)")
+    vout = wave(waves, "v(vout)")
+    m4n = wave(waves, "v(xdut.g4n)") - np.minimum(lx2, vout) - threshold
+    m4p = np.maximum(lx2, vout) - wave(waves, "v(xdut.g4p)") - threshold
+    return {"m1": np.maximum(vin, lx1) - wave(waves, "v(xdut.g1)") - threshold,
+            "m2": wave(waves, "v(xdut.g2)") - np.minimum(lx1, 0.0) - threshold,
+            "m3": wave(waves, "v(xdut.g3)") - np.minimum(lx2, 0.0) - threshold,
+            "m4": np.maximum(m4n, m4p)}
+
+
+def crossings(time, values, rising):
+    """Times at which values cross zero upwards (or downwards), interpolated between points."""
+    above = values > 0.0
+    index = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
+    before, after = values[index], values[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * before / (before - after)
+
+
+def gate_dead_times(waves, after=0.0):
+    """Gate-to-gate dead time of every handover between ChgL (M1, M3) and LtoC (M2, M4) after a time, in seconds.
+
+    Each outgoing switch that turns off is paired with the incoming switch that turns on nearest to it, within
+    HANDOVER_S, so an overlap gives a negative dead time. Returns {edge: array}."""
+    time = wave(waves, "time")
+    drives = gate_overdrives(waves)
+    deads = {}
+    for outgoing, incoming in HANDOVERS:
+        offs = crossings(time, drives[outgoing], rising=False)
+        ons = crossings(time, drives[incoming], rising=True)
+        found = []
+        for start in offs[offs >= after]:
+            near = ons[np.abs(ons - start) <= HANDOVER_S]
+            if near.size:
+                found.append(near[np.argmin(np.abs(near - start))] - start)
+        deads[f"{outgoing}_{incoming}"] = np.array(found)
+    if not (deads["m3_m4"].size and deads["m1_m2"].size):
+        raise MeasureError("no ChgL to LtoC handover")
+    return deads
+
+
+def gate_dead_figures(waves, after=0.0):
+    """Shortest and longest gate-to-gate dead time over every handover, and per edge, in ns, with the counts."""
+    deads = gate_dead_times(waves, after)
+    every = np.concatenate(list(deads.values()))
+    figures = {"dead_gate_min_ns": 1e9 * float(every.min()), "dead_gate_max_ns": 1e9 * float(every.max())}
+    for edge, values in deads.items():
+        if values.size:
+            figures[f"dead_{edge}_min_ns"] = 1e9 * float(values.min())
+            figures[f"dead_{edge}_max_ns"] = 1e9 * float(values.max())
+        figures[f"handovers_{edge}"] = len(values)
+    return figures
+
+
 def settle_time(time, values, target, band, step_time):
     """Time from the step until the output enters the band for good, or None."""
     after = time >= step_time
@@ -348,6 +409,7 @@ def bench_figures(bench, waves, vddl, iload=None, start=0.0):
         deads = dead_times(waves, after=start)
         figures["dead_min_ns"] = 1e9 * float(deads.min())
         figures["dead_max_ns"] = 1e9 * float(deads.max())
+        figures.update(gate_dead_figures(waves, after=start))
         figures["vout_mean_v"] = mean_over(time, vout, start + 10e-6, time[-1])
         count_after = start + 10e-6
     figures.update(common_figures(waves, vddl, peak, count_after))

@@ -5,10 +5,12 @@ import re
 import subprocess
 import sys
 
-# Maximum step (ns) and reltol of each attempt. The first is the converter decks' own setting. ngspice can stop with
-# "timestep too small" after a large step across a comparator flip, and another step sequence passes it; the last
-# attempt takes the tenfold tighter reltol, which passes where both fail but costs twice the time.
-ATTEMPTS = ((2.0, 1e-3), (1.9, 1e-3), (2.0, 1e-4))
+# Print-step scale, maximum step (ns) and reltol of each attempt. The first is the converter decks' own setting.
+# ngspice can stop with "timestep too small" at a comparator flip or a state change, at the same instant for a
+# 1.9 ns as for a 2 ns maximum step. A shorter print step changes the first step and with it every later time
+# point, which passes such a stop at the same cost. The last attempt takes the tenfold tighter reltol, which
+# passes where the others fail but costs about twice the time.
+ATTEMPTS = ((1.0, 2.0, 1e-3), (0.9, 2.0, 1e-3), (0.8, 2.0, 1e-3), (1.0, 2.0, 1e-4))
 STALL = "Timestep too small"
 
 
@@ -42,7 +44,7 @@ def header_params(header):
         return [line.rstrip("\n") for line in handle if re.match(r"\s*\.param\s", line, flags=re.I)]
 
 
-def deck_text(root, deck, header, netlist, max_step_ns, reltol, top=None):
+def deck_text(root, deck, header, netlist, max_step_ns, reltol, top=None, print_scale=1.0):
     """A converter deck made to run on its own: header, netlist, board, and the attempt's step settings."""
     with open(deck) as handle:
         lines = handle.read().split("\n")
@@ -55,7 +57,8 @@ def deck_text(root, deck, header, netlist, max_step_ns, reltol, top=None):
             fields = line.split()
             if len(fields) != 5:
                 raise TransientError(f"{deck}: the tran line must give step, stop, start and maximum step")
-            body.append(" ".join(fields[:4] + [f"{max_step_ns}n"]))
+            print_step = fields[1] if print_scale == 1.0 else f"{spice_number(fields[1]) * print_scale:.6g}"
+            body.append(" ".join([fields[0], print_step] + fields[2:4] + [f"{max_step_ns}n"]))
             tran += 1
         elif re.match(r"\s*\.end\s*$", line, flags=re.I):
             continue
@@ -74,12 +77,12 @@ def deck_text(root, deck, header, netlist, max_step_ns, reltol, top=None):
 def run(root, deck, header, netlist, folder, log_name="run.log", attempts=ATTEMPTS, top=None):
     """Run a deck in folder until one attempt finishes. Returns (attempts used, CPU seconds of every attempt)."""
     cpu = 0.0
-    for number, (max_step_ns, reltol) in enumerate(attempts, start=1):
+    for number, (print_scale, max_step_ns, reltol) in enumerate(attempts, start=1):
         path = os.path.join(folder, "run.sp")
         with open(path, "w") as handle:
-            handle.write(deck_text(root, deck, header, netlist, max_step_ns, reltol, top))
-        print(f"transient.py: {os.path.basename(deck)} attempt {number}, {max_step_ns} ns maximum step, reltol {reltol:g}",
-              file=sys.stderr)
+            handle.write(deck_text(root, deck, header, netlist, max_step_ns, reltol, top, print_scale))
+        print(f"transient.py: {os.path.basename(deck)} attempt {number}, print step x{print_scale:g}, "
+              f"{max_step_ns} ns maximum step, reltol {reltol:g}", file=sys.stderr)
         with open(os.path.join(folder, log_name), "w") as log:
             process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
             _, status, usage = os.wait4(process.pid, 0)
@@ -95,6 +98,15 @@ def run(root, deck, header, netlist, folder, log_name="run.log", attempts=ATTEMP
         print(f"transient.py: attempt {number} stopped on its time step at {stall_time(text)} s; its log is {kept}",
               file=sys.stderr)
     raise TransientError(f"every attempt on {deck} stopped on its time step (logs {log_name}.attempt*)")
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix, such as 1n or 2.5u."""
+    match = re.fullmatch(r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)", text)
+    scales = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    if not match or match.group(2).lower() not in scales:
+        raise TransientError(f"cannot read the SPICE number {text!r}")
+    return float(match.group(1)) * scales[match.group(2).lower()]
 
 
 def keep_log(folder, log_name, number):

@@ -353,3 +353,69 @@ def test_schematic_copy_replaces_extracted_cells(tmp_path, monkeypatch):
     netlist.write_text(".subckt drv A Y\nXM0 Y A 0 0 n pre_layout=0\n")
     with pytest.raises(SystemExit):
         efficiency.schematic_netlist(str(root), str(netlist), str(tmp_path))
+
+
+def ramp(time, points):
+    """Piecewise-linear wave through (time, value) points, flat outside them."""
+    return np.interp(time, [t for t, _ in points], [v for _, v in points])
+
+
+def handover_waves(dead_m3_m4, dead_m1_m2, reverse=None):
+    """ChgL to LtoC at 20 ns, gates slewing 2.8 V/ns, LX1 held at -0.45 V and LX2 at 3.25 V as by the clamps;
+    optionally LtoC back to ChgL at 200 ns with the dead times (M4 to M3, M2 to M1) given in reverse."""
+    time = np.linspace(0, 300e-9, 300001)
+    n = 1e-9
+    # M3 off (G3 below 0.6 V) and M1 off (G1 above 2.2 V) at 20 + 2.2 / 2.8 ns
+    off = 20 * n + 2.2 / 2.8 * n
+    # M4P is on once G4P is 0.6 V below LX2, M2 once G2 is 0.6 V above LX1: 0.15 V from the start of the edge
+    start4 = off + dead_m3_m4 - 0.15 / 2.8 * n
+    start2 = off + dead_m1_m2 - 0.15 / 2.8 * n
+    g3 = [(0, 2.8), (20 * n, 2.8), (21 * n, 0.0)]
+    g1 = [(0, 0.0), (20 * n, 0.0), (21 * n, 2.8)]
+    g4p = [(0, 2.8), (start4, 2.8), (start4 + n, 0.0)]
+    g2 = [(0, 0.0), (start2, 0.0), (start2 + n, 2.8)]
+    if reverse:
+        # M4P and M2 off 2.65 / 2.8 ns after 200 ns, M3 and M1 on 0.6 / 2.8 ns after their edges start
+        back = 200 * n + 2.65 / 2.8 * n
+        start3 = back + reverse[0] - 0.6 / 2.8 * n
+        start1 = back + reverse[1] - 0.6 / 2.8 * n
+        g4p += [(200 * n, 0.0), (201 * n, 2.8)]
+        g2 += [(200 * n, 2.8), (201 * n, 0.0)]
+        g3 += [(start3, 0.0), (start3 + n, 2.8)]
+        g1 += [(start1, 2.8), (start1 + n, 0.0)]
+    return {"time": time, "v(vin)": np.full_like(time, 2.8), "v(vout)": np.full_like(time, 1.2),
+            "v(lx1)": np.full_like(time, -0.45), "v(lx2)": np.full_like(time, 3.25),
+            "v(xdut.g1)": ramp(time, g1), "v(xdut.g2)": ramp(time, g2), "v(xdut.g3)": ramp(time, g3),
+            "v(xdut.g4p)": ramp(time, g4p), "v(xdut.g4n)": np.zeros_like(time)}
+
+
+def test_gate_dead_time_from_threshold_to_threshold():
+    deads = measure.gate_dead_times(handover_waves(1.3e-9, 0.9e-9))
+    assert deads["m3_m4"] == pytest.approx([1.3e-9], abs=3e-12)
+    assert deads["m1_m2"] == pytest.approx([0.9e-9], abs=3e-12)
+    assert deads["m4_m3"].size == 0 and deads["m2_m1"].size == 0
+
+
+def test_gate_dead_time_counts_the_reverse_edges_and_an_overlap():
+    deads = measure.gate_dead_times(handover_waves(1.3e-9, 0.9e-9, reverse=(1.7e-9, -0.4e-9)))
+    assert deads["m4_m3"] == pytest.approx([1.7e-9], abs=3e-12)
+    assert deads["m2_m1"] == pytest.approx([-0.4e-9], abs=3e-12)
+
+
+@pytest.mark.parametrize("order", [(1.3e-9, 0.9e-9), (0.9e-9, 1.3e-9)])
+def test_gate_dead_figures_pick_the_worst_in_both_orders(order):
+    figures = measure.gate_dead_figures(handover_waves(*order))
+    assert figures["dead_gate_min_ns"] == pytest.approx(0.9, abs=0.005)
+    assert figures["dead_gate_max_ns"] == pytest.approx(1.3, abs=0.005)
+    assert figures["handovers_m3_m4"] == 1 and figures["handovers_m4_m3"] == 0
+
+
+def test_gate_dead_time_fails_without_a_gate_or_a_handover():
+    waves = handover_waves(1.3e-9, 0.9e-9)
+    del waves["v(xdut.g1)"]
+    with pytest.raises(measure.MeasureError):
+        measure.gate_dead_times(waves)
+    waves = handover_waves(1.3e-9, 0.9e-9)
+    waves["v(xdut.g4p)"] = np.full_like(waves["time"], 2.8)
+    with pytest.raises(measure.MeasureError):
+        measure.gate_dead_times(waves)

@@ -91,7 +91,7 @@ def test_a_time_step_stop_is_run_again(run_folder):
                                          'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06, timestep = 2.5e-21"; fi\n')
     assert attempts == 2
     assert cpu >= 0.0
-    assert "tran 1n 10u 0 1.9n" in open(folder / "run.sp").read()
+    assert "tran 9e-10 10u 0 2.0n" in open(folder / "run.sp").read()
     assert "Timestep too small" in open(folder / "run.log.attempt1").read()
     assert open(folder / "run.log").read() == "done\n"
 
@@ -118,3 +118,16 @@ def test_deck_takes_another_top_where_given(tmp_path):
     text = transient.deck_text(ROOT, deck, header, "/cells.spice", 2.0, 1e-3, top="/run/varirail_offset.sp")
     assert ".include /run/varirail_offset.sp" in text
     assert f".include {ROOT}/spice/varirail.sp" not in text
+
+
+def test_print_step_scales_with_its_suffix(tmp_path):
+    deck = write(tmp_path / "deck.sp", DECK)
+    header = write(tmp_path / "header.spice", ".param vdd=2.5\n")
+    text = transient.deck_text(ROOT, deck, header, "/cells.spice", 2.0, 1e-3, print_scale=0.8)
+    assert "tran 8e-10 10u 0 2.0n" in text.split("\n")
+    assert transient.spice_number("2.5u") == pytest.approx(2.5e-6)
+    assert transient.spice_number("1e-9") == pytest.approx(1e-9)
+    with pytest.raises(transient.TransientError):
+        transient.spice_number("1meg")
+    with pytest.raises(transient.TransientError):
+        transient.spice_number("fast")
