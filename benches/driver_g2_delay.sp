@@ -4,11 +4,10 @@ driver_g2 delay into its switch gate
 
 .param vhi=vdd
 
-* supply, input, interlock released (M1 held off) and load
+* supply, input and load
 Vvhi VHI 0 {vhi}
 Vin IN 0 pulse(0 {vhi} 5n 100p 100p 20n 40n)
-Vsense SENSE 0 {vhi}
-Xdrv IN OUT VHI 0 SENSE driver_g2
+Xdrv IN OUT VHI 0 driver_g2
 Cgate OUT 0 21p
 
 .options method=gear reltol=1e-4

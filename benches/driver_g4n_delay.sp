@@ -4,11 +4,10 @@ driver_g4n delay into its switch gate
 
 .param vhi=vdd
 
-* supply, input, interlock released (M3 held off) and load
+* supply, input and load
 Vvhi VHI 0 {vhi}
 Vin IN 0 pulse(0 {vhi} 5n 100p 100p 20n 40n)
-Vsense SENSE 0 0
-Xdrv IN OUT VHI 0 SENSE driver_g4n
+Xdrv IN OUT VHI 0 driver_g4n
 Cgate OUT 0 25p
 
 .options method=gear reltol=1e-4

@@ -42,7 +42,8 @@ yet and stands in ``signoff/pending``.
      - The blank request is raised only when the acknowledge of the sense switch's gate (gate_ack on G1
        and G2) is high, and the blank delay line then outlasts the comparator.
      - Every converter bench prints stale_exits (exits of LtoC, LtoV or DisL within blank plus 5 ns with
-       more than 20 mA left); own row at zero on the efficiency bench. Mismatch sample pending.
+       more than 20 mA left); own row at zero on the efficiency bench. The mismatch sample runs with
+       `make dr4` (pending until it has run to its end).
    * - DR5
      - In the dead time after M3 turns off, LX2 rises a diode drop above VMAX and charge goes into VMAX
        and VIN.
@@ -155,10 +156,10 @@ yet and stands in ``signoff/pending``.
      - A dead time started from an acknowledge that the outgoing gate is off adds the incoming level
        shifter and driver to it, about 8 ns.
      - Blocks efficiency
-     - The dead time stays a timed delay (1.25 um line, 1.4 ns), so the incoming chain starts at once. A
-       gate-off interlock at the last stage of the incoming driver was tried and is not in the circuit.
-     - efficiency bench prints the gate dead time, M3 off to M4 on; the interlock stays pending
-       (dead_ack).
+     - The dead time stays a timed delay (1.25 um line, 1.4 ns), so the incoming chain starts at once. Three
+       gate-off interlocks at the last stage of the incoming driver were tried and none is in the circuit.
+     - efficiency bench prints the gate dead time, M3 off to M4 on, and dead_gate_min_ns and
+       dead_gate_max_ns; the interlock stays pending (dead_ack).
    * - DR12
      - Direct boost pulses would break the step band.
      - Blocks step_settle

@@ -28,38 +28,15 @@ DRIVERS = {
     "driver_g1": {"XP1": (2.5, 1), "XN1": (1, 1), "XP2": (19.5, 4), "XN2": (7.8, 2),
                   "XP3": (152.2, 31), "XN3": (60.8, 13), "XP4": (1187.6, 238), "XN4": (475.2, 96)},
     "driver_g2": {"XP1": (2.5, 1), "XN1": (1, 1), "XP2": (19, 4), "XN2": (7.6, 2),
-                  "XP3": (144.4, 29), "XN3": (86.6, 18), "XP4": (1097.8, 220), "XN4": (439.1, 88),
-                  "XPS1": (8, 2), "XNS1": (1, 1, 1.3), "XPS2": (15, 3), "XNS2": (6, 1),
-                  "XN3S": (115.4, 24), "XP3S": (19, 4)},
+                  "XP3": (144.4, 29), "XN3": (57.7, 12), "XP4": (1097.8, 220), "XN4": (439.1, 88)},
     "driver_g3": {"XP1": (2.5, 1), "XN1": (1, 1), "XP2": (16.9, 4), "XN2": (6.8, 2),
                   "XP3": (114.5, 23), "XN3": (45.8, 10), "XP4": (773.5, 155), "XN4": (309.4, 62)},
     "driver_g4n": {"XP1": (2.5, 1), "XN1": (1, 1), "XP2": (19.9, 4), "XN2": (8, 2),
-                   "XP3": (158.7, 32), "XN3": (95.4, 20), "XP4": (1264.9, 254), "XN4": (505.9, 102),
-                   "XPS1": (1, 1), "XNS1": (2, 1), "XPS2": (10, 2), "XNS2": (4, 1), "XPS3": (40, 8),
-                   "XNS3": (16, 4), "XN3S": (127.2, 26), "XP3S": (19.9, 4)},
+                   "XP3": (158.7, 32), "XN3": (63.6, 13), "XP4": (1264.9, 254), "XN4": (505.9, 102)},
     "driver_g4p": {"XP1": (2.5, 1), "XN1": (1, 1), "XP2": (16.9, 4), "XN2": (6.8, 2),
-                   "XP3": (171.8, 35), "XN3": (45.8, 10), "XP4": (773.5, 155), "XN4": (309.4, 62),
-                   "XPS1": (1, 1), "XNS1": (2, 1), "XPS2": (15, 3), "XNS2": (20, 4),
-                   "XP3S": (275, 55), "XN3S": (6.8, 2)},
+                   "XP3": (114.5, 23), "XN3": (45.8, 10), "XP4": (773.5, 155), "XN4": (309.4, 62)},
     "driver_g5": {"XP1": (2.5, 1), "XN1": (1, 1), "XP2": (16.9, 4), "XN2": (6.8, 2),
                   "XP3": (114.5, 23), "XN3": (45.8, 10), "XP4": (773.5, 155), "XN4": (309.4, 62)},
-}
-# Gate-off interlock of the LtoC drivers: (drain, gate, source, body) of each device that differs from the
-# plain four-stage chain
-INTERLOCK = {
-    "driver_g2": {"XN3": ("S3", "S2", "N3", "VSS"), "XN3S": ("N3", "OK", "VSS", "VSS"),
-                  "XNS1": ("SB", "SENSE", "VSS", "VSS"), "XNS2": ("OK", "SB", "VSS", "VSS"),
-                  "XPS1": ("SB", "SENSE", "VHI", "VHI"), "XPS2": ("OK", "SB", "VHI", "VHI"),
-                  "XP3S": ("S3", "OK", "VHI", "VHI")},
-    "driver_g4n": {"XN3": ("S3", "S2", "N3", "VSS"), "XN3S": ("N3", "OK", "VSS", "VSS"),
-                   "XNS1": ("SA", "SENSE", "VSS", "VSS"), "XNS2": ("SB", "SA", "VSS", "VSS"),
-                   "XNS3": ("OK", "SB", "VSS", "VSS"), "XPS1": ("SA", "SENSE", "VHI", "VHI"),
-                   "XPS2": ("SB", "SA", "VHI", "VHI"), "XPS3": ("OK", "SB", "VHI", "VHI"),
-                   "XP3S": ("S3", "OK", "VHI", "VHI")},
-    "driver_g4p": {"XP3": ("S3", "S2", "P3", "VHI"), "XP3S": ("P3", "OKB", "VHI", "VHI"),
-                   "XNS1": ("SA", "SENSE", "VSS", "VSS"), "XNS2": ("OKB", "SA", "VSS", "VSS"),
-                   "XN3S": ("S3", "OKB", "VSS", "VSS"), "XPS1": ("SA", "SENSE", "VHI", "VHI"),
-                   "XPS2": ("OKB", "SA", "VHI", "VHI")},
 }
 LEVEL_SHIFT = {
     "XEP": (1, 1), "XEN": (1, 1), "XNA": (12, 3), "XNB": (12, 3), "XT": (24, 6),
@@ -346,21 +323,13 @@ def driver(name):
 
     # place NMOS then PMOS, the output stages side by side
     stages = [("IN", "S1"), ("S1", "S2"), ("S2", "S3"), ("S3", "OUT")]
-    nets = {f"XN{n + 1}": (out, gate, "VSS", "VSS") for n, (gate, out) in enumerate(stages)}
-    nets |= {f"XP{n + 1}": (out, gate, "VHI", "VHI") for n, (gate, out) in enumerate(stages)}
-    nets |= INTERLOCK.get(name, {})
-    # Place the sense inverters together between the output stages. Their first nodes are driven by weak
-    # devices, and a track across the whole cell slowed the interlock threefold.
-    sense = sorted(device for device in nets if device[2] == "S")
-    chain = sorted(device for device in nets if device[2] != "S")
-    devices = [(device, "n", nets[device]) for device in chain + sense if device[1] == "N"]
-    devices += [(device, "p", nets[device]) for device in sense[::-1] + chain[::-1] if device[1] == "P"]
+    devices = [(f"XN{n + 1}", "n", (out, gate, "VSS", "VSS")) for n, (gate, out) in enumerate(stages)]
+    devices += [(f"XP{n + 1}", "p", (out, gate, "VHI", "VHI")) for n, (gate, out) in reversed(list(enumerate(stages)))]
     placed, terminals = place(block, devices, DRIVERS[name], strap=(600, 400))
 
     # wire every net on its own track
     base = max(probe.box.top for probe in placed.values()) + 1000
-    label = ["IN", "OUT", "VHI", "VSS"] + (["SENSE"] if name in INTERLOCK else [])
-    tracks(block, terminals, base, widths={"OUT": 3000, "VHI": 3000, "VSS": 3000}, label=label)
+    tracks(block, terminals, base, widths={"OUT": 3000, "VHI": 3000, "VSS": 3000}, label=["IN", "OUT", "VHI", "VSS"])
     return block
 
 

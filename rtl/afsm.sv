@@ -110,9 +110,8 @@ module afsm (
 
   assign on1 = chgl_on | disl_on;
   assign on3 = chgl_on | disl_on;
-  // Start the LtoC drivers with the ChgL dead time; their last stages wait for M1 and M3 to turn off
-  assign on2 = ltoc_on | ltov_on | ctol_on | chgl_d;
-  assign on4 = ltoc_on | ctol_on | chgl_d;
+  assign on2 = ltoc_on | ltov_on | ctol_on;
+  assign on4 = ltoc_on | ctol_on;
   assign on5 = ltov_on;
 
   // Comparator references

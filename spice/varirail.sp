@@ -73,13 +73,12 @@ Xlsselh SELH SELHB OFF SELH_H SELH_HB VDDL VIN VSS level_shift
 Xlssell SELL SELLB OFF SELL_H SELL_HB VDDL VIN VSS level_shift
 Xlsheavy HEAVY HEAVYB OFF HEAVY_H HEAVY_HB VDDL VIN VSS level_shift
 
-* Gate drivers, PMOS switches take the inverted output. The LtoC drivers start with the ChgL dead
-* time and hold their last stage until the gate of M1 or M3 has turned its switch off.
+* gate drivers, PMOS switches take the inverted output
 Xdrv1 LS1B G1 VIN VSS driver_g1
-Xdrv2 LS2 G2 VIN VSS G1 driver_g2
+Xdrv2 LS2 G2 VIN VSS driver_g2
 Xdrv3 LS3 G3 VIN VSS driver_g3
-Xdrv4n LS4N G4N VMAX VSS G3 driver_g4n
-Xdrv4p LS4PB G4P VMAX VSS G3 driver_g4p
+Xdrv4n LS4N G4N VMAX VSS driver_g4n
+Xdrv4p LS4PB G4P VMAX VSS driver_g4p
 Xdrv5 LS5B G5 VMAX VSS driver_g5
 
 * power stage and switching-node clamps

@@ -262,22 +262,24 @@ corner without a rerun: error_mv 8.66 at tt, 8.67 at ss_cold and 9.07 at ff_hot,
 3.06, 3.21 and 3.03 V. Before, ngspice stopped the ss_cold run at 7.2 us in the clamp junction. Whether the
 new peak current moved the time steps past that stop or removed its cause is not known.
 
-**The first two interlock attempts failed (DR11).** An interlock was tried in driver_g2, driver_g4n and driver_g4p
+**The dead time is still a timed delay (DR11).** An interlock was tried in driver_g2, driver_g4n and driver_g4p
 (their third stage waits for a sense inverter on G1 or G3), with LtoC entered at once from ChgL. The blank
 acknowledge of ChgL was still high for 0.4 ns after the entry, so the stale "zero" of ls_cmp ended LtoC after
 1.65 ns and ChgL ran again up to 186 mA; the dead time was 0.7 ns from M3 to M4 and 1.0 ns from M1 to M2 at tt.
 With the exits gated by the state's own blank request and longer sense chains, the transient did not finish
-(8 us run, tt, schematic). Before the third attempt below, the timed dead time was 1.65 ns at tt on the
-schematic and 1.72 ns on the extracted core (efficiency bench, tt).
+(8 us run, tt, schematic). The timed dead time is 1.65 ns at tt on the schematic and 1.72 ns on the extracted
+core (efficiency bench, tt).
 
-**A gate-off interlock now sets the ChgL to LtoC dead time (DR11).** afsm raises ON2 and ON4 with the ChgL dead
-time, so the LtoC chains start at once, but LtoC itself is still entered on the dead acknowledge, so its blank
-cannot see the acknowledge of ChgL. The third stage of driver_g2 is a NAND that waits for two inverters on G1,
-and those of driver_g4n and driver_g4p wait for inverters on G3 (a NAND and a NOR). The efficiency command
+**A third interlock attempt works at tt but stops the transients (DR11).** afsm raised ON2 and ON4 with the ChgL dead
+time, so the LtoC chains started at once, but LtoC itself was still entered on the dead acknowledge, so its blank
+could not see the acknowledge of ChgL. The third stage of driver_g2 was a NAND that waited for two inverters on
+G1, and those of driver_g4n and driver_g4p waited for inverters on G3 (a NAND and a NOR), each drawn and matched
+by LVS. The efficiency command
 prints the gate-to-gate dead time of every ChgL to LtoC handover and of its reverse (`dead_gate_min_ns`,
 `dead_gate_max_ns`), each switch taken through 0.6 V of gate drive from its own terminals, so a clamped LX1 at
--0.45 V turns M2 on at 0.15 V. The LtoC to ChgL edge does not occur at 20 mA, because every LtoC ends in Idle.
-At tt the efficiency command gives 71.72% (extracted, one rerun) and 72.01% (schematic), with dead times of
+-0.45 V turns M2 on at 0.15 V, and keeps them for the timed circuit. The LtoC to ChgL edge does not occur at
+20 mA, because every LtoC ends in Idle.
+At tt the efficiency command gave 71.72% (extracted, one rerun) and 72.01% (schematic), with dead times of
 1.38 ns (M3 to M4) and 1.28 ns (M1 to M2) extracted and 1.02 to 1.03 ns on the schematic. At the other corners
 the table gives 12 us runs of the efficiency deck on the extracted core. These runs had XP3S of driver_g4p at
 229 um, before it was widened to 275 um to hold the driver_g4p delay row (1.795 ns at ss_cold).
@@ -297,6 +299,13 @@ Shortening the timed delay alone is the fallback. Xdead at 0.75 um, the least lo
 row (1.209 ns at ff_hot, 1.30 at tt, 1.58 at ss_cold), gives 1.41 and 1.13 ns at tt, 1.77 and 1.48 ns at
 ss_cold and 1.28 and 1.01 ns at ff_hot (M3 to M4 and M1 to M2, same 12 us runs, extracted). At half swing,
 the measure of `dead_min_ns`, M3 to M4 is still 1.99 ns at ss_cold.
+
+In the clean-clone CI run of this interlock (commit 9ff45fc) ngspice stopped the extracted efficiency run at
+ss_cold at 13.8, 3.2 and 1.8 us, the ripple run at ss_cold at 4.1, 4.2 and 1.8 us and the ripple run at tt at
+3.0, 2.9 and 3.8 us, in each of the runner's three attempts at reltol 1e-3, where the timed circuit had run the
+efficiency and step benches at ss_cold to their end in the first attempt (commit 78c4f72). The run was stopped
+before the reltol 1e-4 attempts, so the interlock has no figure at ss_cold and ff_hot from the command, and it
+is not in the circuit. Which node of the sense chain the steps collapse on was not examined.
 
 **The drawn vmax_sel handed VMAX back to VIN late.** On the schematic the comparator releases VMAX to VIN when
 the output falls 54 to 80 mV below the input (vmax_sel block bench, tt, ss_cold, ff_hot and ss at 85 C). On
