@@ -33,7 +33,7 @@ converter benches simulate; the efficiency bench also runs the schematic of the 
 
 ## Results
 
-Every figure below is from one `bash .ci/run` of commit f144e57 on a clean clone (46 minutes on 8 cores; the run of 4c59214 gave the same figures), from
+Every figure below is from one `bash .ci/run` of commit 1304173 on a clean clone (48 minutes on 8 cores, exit 0), from
 `signoff run signoff/varirail.toml`. The drawn core (power_stage, vmax_sel, drivers, level shifters) is its
 Magic extraction with the fingers merged ("extracted"); every other block is its schematic, with the state
 machine in d_cosim. The efficiency bench also runs the schematic of the drawn blocks beside it ("schematic").
@@ -41,32 +41,35 @@ signoff/pending lists every row that is not met, with its reason.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| efficiency_tt, efficiency | eta_pct at 1.2 V, 20 mA, 2.8 V in, extracted | 70 (tt), 60 % | 71.74 | no value (ngspice stopped in all three attempts) | 70.15 |
-| efficiency_schematic_tt, efficiency_schematic | the same, schematic | 70 (tt), 60 % | 71.75 | no value (same command) | 69.95 |
+| efficiency_tt, efficiency | eta_pct at 1.2 V, 20 mA, 2.8 V in, extracted | 70 (tt), 60 % | 71.74 | 72.17 | 70.03 |
+| efficiency_schematic_tt, efficiency_schematic | the same, schematic | 70 (tt), 60 % | 71.75 | 72.00 | 70.04 |
 | efficiency_stretch | extracted, printed only | 75 % | 71.74 | | |
-| step_settle | 0.9 to 3.0 V at 2.5 V in, 10 mA | 20 us | 11.64 | no value (ngspice stopped in all three attempts) | 11.26 |
-| ripple | 1.2 V, 3.0 V in, 5 mA, light | 100 mVpp | 14.2 | 15.5 | 13.7 |
+| step_settle | 0.9 to 3.0 V at 2.5 V in, 10 mA | 20 us | 11.63 | 12.33 | 11.26 |
+| ripple | 1.2 V, 3.0 V in, 5 mA, light | 100 mVpp | 14.2 | 15.6 | 13.8 |
 | idle_current | light and heavy | 300 uA | 223.6, 250.5 | | |
 | track_tt, track | error at 0.8 and 3.3 V, 10 mA | 80 mV | 38.7, 23.7 | 36.5, 25.5 | 39.9, 24.9 |
 | bias_startup | 1 and 100 us ramps | 5 us | 0.81, 0 | 1.04, 0 | 0.71, 0 |
 | trip_heavy, trip_light | trip current at the hs_cmp output | 102 to 138, 34 to 46 mA | 118.3, 40.1 | 118.0, 40.6 | 116.2, 39.1 |
-| downstep_settle | 3.0 to 1.2 V at 2.8 V in, 10 mA | 20 us | 21.50 | 21.65 | 21.71 |
-| downstep_disl_end | current left at the end of DisL | 6 mA | 0.59 | 5.11 | 5.47 |
-| light_mean | 1.2 V, 10 mA, light, 2.8 V in | 80 mV | 9.6 | 9.4 | 10.0 |
+| downstep_settle | 3.0 to 1.2 V at 2.8 V in, 10 mA | 20 us | 21.50 | 21.81 | 21.71 |
+| downstep_disl_end | current left at the end of DisL | 6 mA | 1.15 | 4.83 | 5.61 |
+| light_mean | 1.2 V, 10 mA, light, 2.8 V in | 80 mV | 9.6 | 9.5 | 10.0 |
 | dead_delay, blank_delay | delay lines after a 1 ns gap | 1.2 to 1.8, 8 to 15 ns | 1.42, 11.82 | 1.71, 14.68 | 1.31, 9.94 |
 | hs_zero_early | DisL zero of hs_cmp | -10 to -4 mV | -6.16 | -5.33 | -7.44 |
 | window_lo, window_hi | LO and HI against 1.2 V | -20 to 0, 90 to 180 mV | -9.7, 132.7 | -9.3, 132.6 | -10.4, 133.0 |
-| vds_step, vds_track | worst drain-source voltage of M1 to M5 | 3.3 V | 3.46, 3.31 | no value, 3.07 | 3.37, 3.44 |
-| vds_ripple, vds_light | the same, light range | 3.3 V | 3.24, 3.06 | 3.40, 3.20 | 3.21, 3.03 |
+| vds_step, vds_track | worst drain-source voltage of M1 to M5 | 3.3 V | 3.46, 3.31 | 3.52, 3.07 | 3.37, 3.44 |
+| vds_ripple, vds_light | the same, light range | 3.3 V | 3.24, 3.06 | 3.40, 3.21 | 3.21, 3.03 |
 | lx_beyond_track | LX beyond the rails at 3.3 V out | 0.6 V | 0.50 | 0.56 | 0.42 |
 | clamp_m3_vds | M3 with 140 mA through the clamp, 3.0 V in | 3.3 V | 3.55 | 3.60 | 3.50 |
 
-The gate dead time from M3 off to M4 on is 1.72 ns at tt and 1.58 ns at ff_hot on the extracted core (1.65 and
-1.47 ns on the schematic), and 2.11 to 2.13 ns at ss_cold in efficiency runs outside CI (extracted), above the 2 ns of the
-plan. CPU seconds per simulated us, all attempts of a run included, were 17.3 (efficiency,
-extracted, tt), 10.5 to 11.5 (downstep), 11.5 to 22.8 (track), 33 to 110 (light), 47 to 62 (ripple) and 26 to 46
-(step) on the loaded machine of that run. The ripple, light and step benches reran a transient that ngspice
-stopped on its time step (reruns = 1 or 2); doc/design_notes.md explains the stops. The mismatch rows (20
+The gate dead time from M3 off to M4 on, at half swing, is 1.71 to 1.72 ns at tt, 2.11 to 2.12 ns at ss_cold and 1.58 to
+1.60 ns at ff_hot on the extracted core. Taken from the 0.6 V of gate drive where each switch starts to conduct,
+every handover between ChgL and LtoC has 1.22 to 1.50 ns at tt, 1.58 to 1.87 ns at ss_cold and 1.10 to 1.37 ns
+at ff_hot (dead_gate_min_ns and dead_gate_max_ns, extracted). CPU seconds per simulated us, all attempts of a
+run included, were 16.3 to 18.7 (efficiency, extracted), 12.3 to 47.7 (downstep), 13.6 to 44.9 (track), 35 to
+62 (light), 31 to 75 (ripple) and 24 to 25 (step) on the loaded machine of that run. The ripple runs at tt and
+ss_cold, the downstep run at ss_cold, the light runs at tt and ff_hot and the track run at ss_cold and 3.3 V
+reran a transient that ngspice stopped on its time step, the first three down to the last attempt at reltol
+1e-4; doc/design_notes.md explains the stops. The mismatch rows (20
 samples at tt) give one-sigma offsets of 1.07 mV (hs_cmp, budget 1.5), 1.48 mV (ls_cmp, 1.5), 0.62 and
 0.72 mV (LO and HI, 1.0), and trip currents of 112.5 to 125.1 mA (heavy) and 37.2 to 43.0 mA (light). Every
 drawn block passes DRC, LVS and its own row in its analog configuration. The loss split, the crossings and the

@@ -376,7 +376,18 @@ in 3,087 s of analysis, against 1,236 s for the run with faster logic edges belo
 whole runs at ss_cold finished in their first attempt (2 ns, reltol 1e-3): the step settled in 12.33 us and
 the extracted efficiency was 72.17%, with a gate dead time of 2.11 to 2.13 ns and a worst drain-source voltage
 of 3.52 V (step) and 3.36 V (efficiency) (debug runs outside CI, extracted core). HEAVY and EN on the board
-(benches/board.inc) now rise in 1 ns.
+(benches/board.inc) now rise in 1 ns, and the clean-clone CI run of 1304173 ran the efficiency and step benches
+at every corner in their first attempt (efficiency at ss_cold 72.17% extracted and 72.00% schematic, step at
+ss_cold 12.33 us).
+
+**A shorter print step passes some stops, not all.** A stop came at the same instant with a 1.9 ns as with a
+2 ns maximum step, because the maximum step binds only in quiet stretches. The runner now tries the print step
+at 0.9 and 0.8 times its value before reltol 1e-4, which changes the first step and so every later time point
+at no extra cost. In the CI run of 1304173 the second attempt carried the light runs at tt and ff_hot and the
+track run at ss_cold and 3.3 V through their stops, but the ripple run at tt stopped at 3.428, 3.443 and
+3.427 us, where LO asserts in Idle, and the ripple run at ss_cold and the downstep run at ss_cold stopped in all
+three attempts as well. Those three ran to their end at reltol 1e-4, at 65 to 75 s per simulated us, and the
+ripple run at tt alone took 38 minutes of the 48 of that CI run.
 
 **The switch nodes ring in Idle, and the sense comparators toggle with them.** When a pulse ends, the coil rings
 with the capacitance of the off switch nodes at about 33 MHz, LX1 against LX2 with 0.5 V amplitude, and with
