@@ -22,7 +22,7 @@ def main(argv):
         header, netlist = transient.required("SIGNOFF_HEADER"), transient.required("SIGNOFF_NETLIST")
         attempts, cpu = transient.run(root, deck, header, netlist, folder)
         figures = measure.run_figures(bench, folder, "run.log", vddl, cpu)
-        figures["reruns"] = attempts - 1
+        figures["attempts"] = attempts
     except (transient.TransientError, measure.MeasureError) as error:
         sys.exit(f"converter.py: {error}")
     for name, value in figures.items():

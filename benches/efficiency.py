@@ -110,7 +110,7 @@ def main(argv=None):
     try:
         for view in views:
             figures[view] = figures_of(os.path.join(top, view), vddl, outcomes[view][1])
-            figures[view]["reruns"] = outcomes[view][0] - 1
+            figures[view]["attempts"] = outcomes[view][0]
     except measure.MeasureError as error:
         sys.exit(f"efficiency.py: {error}")
 
@@ -120,7 +120,7 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     if first != "schematic" and "schematic" in figures:
         for name in ("eta_pct", "dead_min_ns", "dead_max_ns", "dead_gate_min_ns", "dead_gate_max_ns", "stale_exits",
-                     "vds_max_v", "cpu_s_per_us", "reruns"):
+                     "vds_max_v", "cpu_s_per_us", "attempts"):
             print(f"schematic_{name} = {figures['schematic'][name]:.6g}")
 
 

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 # Print-step scale, maximum step (ns) and reltol of each attempt. The first is the converter decks' own setting.
 # ngspice can stop with "timestep too small" at a comparator flip or a state change, at the same instant for a
@@ -12,6 +13,13 @@ import sys
 # passes where the others fail but costs about twice the time.
 ATTEMPTS = ((1.0, 2.0, 1e-3), (0.9, 2.0, 1e-3), (0.8, 2.0, 1e-3), (1.0, 2.0, 1e-4))
 STALL = "Timestep too small"
+
+# ngspice lowercases the netlist, the co-simulator path of d_cosim included, so the deck names a lowercase link in
+# its run folder. A co-simulator that still cannot load leaves the machine without ports, and ngspice can then
+# wait in its Icarus shim for good, so the run is stopped as soon as its log says so.
+COSIM_ARGS = re.compile(r'sim_args=\["\$ROOT/([^"]+)"\]')
+COSIM_FAULTS = ("Unable to open input file", "mismatched XSPICE/co-simulator")
+POLL_S = 0.5
 
 
 class TransientError(Exception):
@@ -30,12 +38,53 @@ def board(root, top=None):
     """benches/board.inc with the project's paths made absolute, and the top from top where given."""
     with open(os.path.join(root, "benches", "board.inc")) as handle:
         text = handle.read()
+    text = COSIM_ARGS.sub(lambda match: f'sim_args=["./{cosim_link(match.group(1))}"]', text)
     text = text.replace("$ROOT", root)
     if top:
         if ".include spice/varirail.sp" not in text:
             raise TransientError("board.inc does not include spice/varirail.sp")
         text = text.replace(".include spice/varirail.sp", f".include {top}")
     return text.replace(".include spice/", f".include {root}/spice/")
+
+
+def cosim_link(path):
+    """Name of the run folder's link to a co-simulator under the project's root."""
+    return "cosim_" + os.path.basename(path).lower()
+
+
+def link_cosims(root, folder):
+    """Link every co-simulator that board.inc names into the run folder under its lowercase name."""
+    with open(os.path.join(root, "benches", "board.inc")) as handle:
+        paths = COSIM_ARGS.findall(handle.read())
+    for path in paths:
+        target = os.path.join(root, path)
+        if not os.path.exists(target):
+            raise TransientError(f"the co-simulator {target} is missing; make rtl builds it")
+        link = os.path.join(folder, cosim_link(path))
+        if os.path.lexists(link):
+            os.remove(link)
+        os.symlink(target, link)
+    return paths
+
+
+def wait(process, log_path):
+    """Wait for ngspice; stop it at once when its log says that the co-simulator did not load."""
+    seen = 0
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            return status, usage, None
+        with open(log_path, "rb") as handle:
+            handle.seek(seen)
+            text = handle.read().decode("latin-1")
+        cut = text.rfind("\n") + 1
+        seen += cut
+        for line in text[:cut].splitlines():
+            if any(fault in line for fault in COSIM_FAULTS):
+                process.kill()
+                _, status, usage = os.wait4(process.pid, 0)
+                return status, usage, line.strip()
+        time.sleep(POLL_S)
 
 
 def header_params(header):
@@ -77,16 +126,20 @@ def deck_text(root, deck, header, netlist, max_step_ns, reltol, top=None, print_
 def run(root, deck, header, netlist, folder, log_name="run.log", attempts=ATTEMPTS, top=None):
     """Run a deck in folder until one attempt finishes. Returns (attempts used, CPU seconds of every attempt)."""
     cpu = 0.0
+    link_cosims(root, folder)
     for number, (print_scale, max_step_ns, reltol) in enumerate(attempts, start=1):
         path = os.path.join(folder, "run.sp")
         with open(path, "w") as handle:
             handle.write(deck_text(root, deck, header, netlist, max_step_ns, reltol, top, print_scale))
         print(f"transient.py: {os.path.basename(deck)} attempt {number}, print step x{print_scale:g}, "
               f"{max_step_ns} ns maximum step, reltol {reltol:g}", file=sys.stderr)
-        with open(os.path.join(folder, log_name), "w") as log:
+        log_path = os.path.join(folder, log_name)
+        with open(log_path, "w") as log:
             process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
+            status, usage, fault = wait(process, log_path)
         cpu += usage.ru_utime + usage.ru_stime
+        if fault:
+            raise TransientError(f"ngspice could not load the co-simulator of {deck} ({fault!r}, see {log_path})")
         with open(os.path.join(folder, log_name), errors="replace") as handle:
             text = handle.read()
         stalled = STALL in text

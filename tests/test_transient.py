@@ -131,3 +131,35 @@ def test_print_step_scales_with_its_suffix(tmp_path):
         transient.spice_number("1meg")
     with pytest.raises(transient.TransientError):
         transient.spice_number("fast")
+
+
+def test_the_cosimulator_is_named_by_a_lowercase_link(run_folder):
+    folder = run_folder[2]
+    attempts, _ = run_with(run_folder, "echo done\n")
+    assert attempts == 1
+    text = open(folder / "run.sp").read()
+    assert 'sim_args=["./cosim_afsm_cosim"]' in text
+    assert "$ROOT" not in text and f"{ROOT}/build/rtl/afsm_cosim" not in text
+    link = folder / "cosim_afsm_cosim"
+    assert os.path.islink(link) and os.readlink(link) == os.path.join(ROOT, "build", "rtl", "afsm_cosim")
+
+
+def test_a_cosimulator_that_does_not_load_stops_the_run_at_once(run_folder):
+    print("running a fake ngspice that reports a missing co-simulator and then hangs")
+    with pytest.raises(transient.TransientError, match="co-simulator"):
+        run_with(run_folder, 'echo "/x/cosim: Unable to open input file."\nexec sleep 600\n')
+    assert not os.path.exists(run_folder[2] / "run.log.attempt1")
+
+
+def test_mismatched_cosimulator_ports_stop_the_run(run_folder):
+    with pytest.raises(transient.TransientError, match="co-simulator"):
+        run_with(run_folder, 'echo "Warning: mismatched XSPICE/co-simulator input counts: 10/0."\nexec sleep 600\n')
+
+
+def test_a_missing_cosimulator_fails_before_ngspice(run_folder, tmp_path):
+    deck, header, folder, tools, monkeypatch = run_folder
+    root = tmp_path / "Root"
+    (root / "benches").mkdir(parents=True)
+    write(root / "benches" / "board.inc", '.model afsm_model d_cosim sim_args=["$ROOT/build/rtl/afsm_cosim"]\n')
+    with pytest.raises(transient.TransientError, match="missing"):
+        transient.run(str(root), deck, header, "/cells.spice", str(folder))
