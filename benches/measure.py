@@ -16,17 +16,20 @@ BAND_V = 0.05                # step settling band
 RELEASE_S = 2.5e-6           # board.inc presets the output until t_release
 SWITCH_VT = 0.6              # hv MOS threshold at tt, 0.62 V (n) and 0.65 V (p) at 0.22 uA a square
 HANDOVER_S = 20e-9           # widest gate-to-gate interval taken as one handover
+IDLE_SETTLE_S = 100e-9       # the Idle ring and comparator edges count from this long after the entry
+COMPARATORS = ("hsc", "lsc")
 # Switches that hand over between ChgL and LtoC: (outgoing, incoming), both ways
 HANDOVERS = (("m3", "m4"), ("m1", "m2"), ("m4", "m3"), ("m2", "m1"))
 
 # Bench conditions: range, reference step (from, to) and the span of the mean output
 BENCHES = {
-    "efficiency": {"range": "heavy"},
+    "efficiency": {"range": "heavy", "idle": True},
     "step": {"range": "heavy", "step": (0.9, 3.0)},
     "downstep": {"range": "heavy", "step": (3.0, 1.2)},
     "ripple": {"range": "light"},
     "track": {"range": "heavy", "mean": (4e-6, 10e-6)},
     "light": {"range": "light", "mean": (4e-6, 10e-6)},
+    "ring": {"range": "light", "mean": (4e-6, 10e-6), "idle": True},
 }
 
 
@@ -206,16 +209,44 @@ def stress(waves):
 
 
 def switch_nodes(waves):
-    """Extremes of LX1 and LX2, the worst drain-source voltage of M1 to M5, and the excursion beyond the rails."""
+    """Extremes of LX1 and LX2, the worst drain-source voltage of M1 to M5 and of the damper, and the excursion
+    beyond the rails."""
     lx1 = wave(waves, "v(lx1)")
     lx2 = wave(waves, "v(lx2)")
     vin = wave(waves, "v(vin)")
     vout = wave(waves, "v(vout)")
     drain_source = np.max(np.abs(np.vstack([vin - lx1, lx1, lx2, lx2 - vout, lx2 - vin])), axis=0)
+    damper = np.max(np.abs(np.vstack([lx1 - wave(waves, "v(xdut.xdamper.mida)"),
+                                      lx2 - wave(waves, "v(xdut.xdamper.midb)")])), axis=0)
     beyond = np.maximum(np.maximum(lx1, lx2) - np.maximum(vin, vout), -np.minimum(lx1, lx2))
     return {"lx1_min_v": float(lx1.min()), "lx1_max_v": float(lx1.max()),
             "lx2_min_v": float(lx2.min()), "lx2_max_v": float(lx2.max()),
-            "vds_max_v": float(drain_source.max()), "lx_beyond_v": float(beyond.max())}
+            "damper_vds_max_v": float(damper.max()),
+            "vds_max_v": float(max(drain_source.max(), damper.max())), "lx_beyond_v": float(beyond.max())}
+
+
+def idle_windows(waves, vddl, after=0.0):
+    """Every stay in Idle that starts after a time, from IDLE_SETTLE_S after its entry to its end."""
+    return [(start + IDLE_SETTLE_S, stop) for start, stop, _ in state_spans(waves, vddl, "idle")
+            if start >= after and stop - start > IDLE_SETTLE_S]
+
+
+def idle_figures(waves, vddl, after=0.0):
+    """Ring across the coil (LX1 minus LX2, peak to peak) and comparator edges in Idle after its first
+    IDLE_SETTLE_S, the worst ring and the sum of edges over every such Idle, or None without one."""
+    windows = idle_windows(waves, vddl, after)
+    if not windows:
+        return None
+    time = wave(waves, "time")
+    across = wave(waves, "v(lx1)") - wave(waves, "v(lx2)")
+    figures = {"ring_mvpp": 1000.0 * max(peak_to_peak(time, across, start, stop) for start, stop in windows),
+               "idle_windows": len(windows)}
+    for comparator in COMPARATORS:
+        signal = wave(waves, f"v(xdut.{comparator})")
+        edges = np.concatenate([rising_edges(time, signal, 0.5 * vddl), falling_edges(time, signal, 0.5 * vddl)])
+        figures[f"idle_edges_{comparator}"] = int(sum(np.sum((edges > start) & (edges <= stop))
+                                                      for start, stop in windows))
+    return figures
 
 
 def run_figures(bench, folder, log_name, vddl, cpu_seconds, **options):
@@ -349,7 +380,7 @@ def efficiency(waves, capacitance, inductance, iload, start=0.0):
     return 100.0 * (energy_out + stored) / energy_in
 
 
-def common_figures(waves, vddl, peak, count_after):
+def common_figures(waves, vddl, peak, count_after, needs_idle=False):
     lx2_peak, vmax_over = stress(waves)
     figures = {"lx2_peak_v": lx2_peak, "vmax_over_v": vmax_over,
                "stale_exits": stale_exits(waves, vddl, peak, after=RELEASE_S)}
@@ -360,6 +391,10 @@ def common_figures(waves, vddl, peak, count_after):
     figures["shortest_state_ns"] = 1e9 * shortest
     for state, count in state_entries(waves, vddl, count_after).items():
         figures[f"entries_{state}"] = count
+    idle = idle_figures(waves, vddl, after=count_after)
+    if idle is None and needs_idle:
+        raise MeasureError(f"no Idle longer than {1e9 * IDLE_SETTLE_S:.0f} ns after {1e6 * count_after:.3g} us")
+    figures.update(idle or {})
     return figures
 
 
@@ -412,7 +447,7 @@ def bench_figures(bench, waves, vddl, iload=None, start=0.0):
         figures.update(gate_dead_figures(waves, after=start))
         figures["vout_mean_v"] = mean_over(time, vout, start + 10e-6, time[-1])
         count_after = start + 10e-6
-    figures.update(common_figures(waves, vddl, peak, count_after))
+    figures.update(common_figures(waves, vddl, peak, count_after, condition.get("idle", False)))
     return figures
 
 

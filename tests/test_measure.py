@@ -10,6 +10,14 @@ from rawfile import write_raw
 VDDL = 1.2
 
 
+def quiet_nodes(time, lx1=None, lx2=None):
+    """Damper middles at their switch nodes and quiet comparator outputs, for waves that need no such detail."""
+    lx1 = np.zeros_like(time) if lx1 is None else lx1
+    lx2 = np.zeros_like(time) if lx2 is None else lx2
+    return {"v(xdut.xdamper.mida)": lx1, "v(xdut.xdamper.midb)": lx2,
+            "v(xdut.hsc)": np.zeros_like(time), "v(xdut.lsc)": np.zeros_like(time)}
+
+
 def state_waves(time, spans):
     """One-hot state signals, spans as (state, start, stop)."""
     waves = {}
@@ -157,6 +165,7 @@ def test_switch_nodes_pick_the_worst_in_both_orders():
     for lx1, lx2 in (([2.8, -0.4, 0.0, 0.1], [0.0, 3.3, 1.2, 1.3]), ([-0.4, 2.8, 0.1, 0.0], [3.3, 0.0, 1.3, 1.2])):
         waves = {"time": time, "v(lx1)": np.array(lx1), "v(lx2)": np.array(lx2),
                  "v(vin)": np.full(4, 2.8), "v(vout)": np.full(4, 1.2)}
+        waves.update(quiet_nodes(time, waves["v(lx1)"], waves["v(lx2)"]))
         figures = measure.switch_nodes(waves)
         assert figures["lx1_min_v"] == pytest.approx(-0.4)
         assert figures["lx2_max_v"] == pytest.approx(3.3)
@@ -229,6 +238,7 @@ def test_track_error_is_absolute(tmp_path):
             "v(vin)": np.full_like(time, 2.8), "v(xdut.vmax)": np.full_like(time, 3.3),
             "i(lcoil)": np.zeros_like(time)}
     base.update(state_waves(time, spans))
+    base.update(quiet_nodes(time))
     for offset in (-0.7, 0.7):
         waves = dict(base, **{"v(vout)": np.full_like(time, 3.3 + offset)})
         figures = measure.bench_figures("track", waves, VDDL)
@@ -296,6 +306,7 @@ def converter_waves(time, vout, reference, spans, coil):
              "v(lx2)": np.zeros_like(time), "v(vin)": np.full_like(time, 2.8),
              "v(xdut.vmax)": np.full_like(time, 3.0), "i(lcoil)": coil}
     waves.update(state_waves(time, spans))
+    waves.update(quiet_nodes(time))
     return waves
 
 
@@ -419,3 +430,72 @@ def test_gate_dead_time_fails_without_a_gate_or_a_handover():
     waves["v(xdut.g4p)"] = np.full_like(waves["time"], 2.8)
     with pytest.raises(measure.MeasureError):
         measure.gate_dead_times(waves)
+
+
+def test_damper_devices_count_in_the_worst_drain_source_voltage():
+    time = np.linspace(0, 1e-6, 4)
+    lx1, lx2 = np.array([-0.4, 0.0, 0.5, 0.5]), np.array([3.2, 1.2, 0.5, 0.5])
+    # the LX1 switch holds 1.8 V, the LX2 switch 1.8 V or 3.4 V; M3 alone holds 3.2 V
+    for mida, midb in (([1.4, 0.0, 0.5, 0.5], [1.4, 1.2, 0.5, 0.5]), ([1.4, 0.0, 0.5, 0.5], [-0.2, 1.2, 0.5, 0.5])):
+        waves = {"time": time, "v(lx1)": lx1, "v(lx2)": lx2, "v(vin)": np.full(4, 2.8), "v(vout)": np.full(4, 1.2),
+                 "v(xdut.xdamper.mida)": np.array(mida), "v(xdut.xdamper.midb)": np.array(midb)}
+        figures = measure.switch_nodes(waves)
+        damper = max(1.8, abs(3.2 - midb[0]))
+        assert figures["damper_vds_max_v"] == pytest.approx(damper)
+        assert figures["vds_max_v"] == pytest.approx(max(3.2, damper))
+    waves["v(xdut.xdamper.midb)"] = np.array([-0.4, 1.2, 0.5, 0.5])
+    assert measure.switch_nodes(waves)["vds_max_v"] == pytest.approx(3.6)
+    del waves["v(xdut.xdamper.mida)"]
+    with pytest.raises(measure.MeasureError):
+        measure.switch_nodes(waves)
+
+
+def idle_ring_waves(amplitudes, edge_times):
+    """Two Idles of 400 ns after pulses, each ringing at 33 MHz with its own amplitude, comparator edges at times."""
+    time = np.linspace(0, 2e-6, 200001)
+    spans = [("chgl", 0, 0.1e-6), ("ltoc", 0.1e-6, 0.2e-6), ("idle", 0.2e-6, 0.6e-6),
+             ("chgl", 0.6e-6, 0.7e-6), ("ltoc", 0.7e-6, 0.8e-6), ("idle", 0.8e-6, 1.2e-6), ("chgl", 1.2e-6, 2e-6)]
+    across = np.zeros_like(time)
+    for start, amplitude in zip((0.2e-6, 0.8e-6), amplitudes):
+        inside = (time >= start) & (time < start + 0.4e-6)
+        across[inside] = 0.5 * amplitude * np.sin(2 * np.pi * 33e6 * (time[inside] - start))
+    waves = {"time": time, "v(lx1)": 0.6 + across, "v(lx2)": np.full_like(time, 0.6)}
+    waves.update(state_waves(time, spans))
+    comparator = np.zeros_like(time)
+    for edge in edge_times:
+        comparator = np.where(time >= edge, VDDL - comparator[np.searchsorted(time, edge)], comparator)
+    waves["v(xdut.hsc)"] = comparator
+    waves["v(xdut.lsc)"] = np.zeros_like(time)
+    return waves
+
+
+def test_idle_ring_is_the_worst_peak_to_peak_after_the_first_100_ns():
+    print("measuring a 33 MHz ring in two Idles, 40 mV and 120 mV peak to peak, in both orders")
+    for amplitudes in ((0.04, 0.12), (0.12, 0.04)):
+        figures = measure.idle_figures(idle_ring_waves(amplitudes, []), VDDL)
+        assert figures["ring_mvpp"] == pytest.approx(120.0, rel=0.01)
+        assert figures["idle_windows"] == 2
+        assert figures["idle_edges_hsc"] == 0 and figures["idle_edges_lsc"] == 0
+
+
+def test_idle_ring_ignores_the_first_100_ns_and_the_pulses():
+    waves = idle_ring_waves((0.0, 0.0), [])
+    # a swing in the first 100 ns of an Idle and a larger one in ChgL do not count
+    early = (waves["time"] > 0.22e-6) & (waves["time"] < 0.28e-6)
+    waves["v(lx1)"] = np.where(early, 1.6, waves["v(lx1)"])
+    waves["v(lx1)"] = np.where(waves["time"] > 1.3e-6, 3.0, waves["v(lx1)"])
+    assert measure.idle_figures(waves, VDDL)["ring_mvpp"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_idle_edges_count_both_directions_inside_the_counted_span():
+    # edges at 0.25 us fall in the first 100 ns, 0.35 and 0.45 us count, 0.65 us is in ChgL, 0.95 us counts
+    waves = idle_ring_waves((0.0, 0.0), [0.25e-6, 0.35e-6, 0.45e-6, 0.65e-6, 0.95e-6, 1.0e-6])
+    assert measure.idle_figures(waves, VDDL)["idle_edges_hsc"] == 4
+
+
+def test_idle_figures_need_an_idle_and_the_comparator_outputs():
+    waves = idle_ring_waves((0.1, 0.1), [])
+    assert measure.idle_figures(waves, VDDL, after=1.5e-6) is None
+    del waves["v(xdut.lsc)"]
+    with pytest.raises(measure.MeasureError):
+        measure.idle_figures(waves, VDDL)
