@@ -61,11 +61,19 @@ build/extracted/%_merged.spice: build/extracted/%.spice layout/merge_fingers.py
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-# Converter benches at the typical corner
+# Every bench of varirail.toml at the typical corner, side by side on the machine's cores (one ngspice thread
+# each), then the table of every row against its limit and the minutes it took
+CORES ?= $(shell nproc)
+TT_BENCHES := efficiency step ripple idle track downstep light ring psrr downstep_light startup trip \
+	delay_line lx_clamp cmp_hs cmp_ls window lx_damper
+
 tt: deps rtl layout
-	for bench in track efficiency step downstep ripple light idle startup trip; do \
-		signoff sim signoff/varirail.toml $$bench --corner tt || exit 1; \
-	done
+	@start=$$(date +%s); \
+	signoff sim signoff/varirail.toml $(TT_BENCHES) --corner tt --samples 0 -j $(CORES) --out build/signoff/tt; \
+	status=$$?; \
+	echo; cat build/signoff/tt/spec/table.md || status=1; \
+	echo; echo "make tt: $$(( ($$(date +%s) - start + 30) / 60 )) minutes on $(CORES) cores"; \
+	exit $$status
 
 # Block benches at the typical corner, from a configuration written into build/
 BLOCK_BENCHES := cmp_hs cmp_ls cmp_win power_ron power_drive power_off lx_clamp vmax_sel \

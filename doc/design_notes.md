@@ -35,6 +35,16 @@ replays the sequence on the RTL and the mapped netlist, and the state machine be
 there. The latches still reopen while a dead time ends, so a window bit that changes at that instant is the
 metastable sample that the mutual-exclusion elements of the zones are to settle.
 
+**Every converter bench failed from a checkout whose path holds capitals (R4.4).** ngspice lowercases the
+netlist, and with it the co-simulator path that `benches/transient.py` wrote into each converter deck. The
+file was not found ("Unable to open input file"), d_cosim came up with no ports ("mismatched
+XSPICE/co-simulator input counts: 10/0"), the machine never left Idle, and the light runs waited in ngspice's
+Icarus shim until their time limit. The runner now links the co-simulator into each run folder under a
+lowercase name and names that link in the deck, as signoff does for a plain deck. It also reads the log while
+ngspice runs and stops the run at once on either message. `tests/test_checkout_path.py` copies the checkout
+into a folder named with capitals and runs 2.8 us of the light range there (29 s of CPU at tt, schematic).
+Without the link it stops in about a second with the co-simulator's message.
+
 ## Converter
 
 **The output collapsed at the first time step.** The `.ic` of the output also named the node between the
