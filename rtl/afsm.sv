@@ -32,6 +32,7 @@ module afsm (
   output logic sell,    // REFL from the M2 replica (else ground)
   output logic dreq,
   output logic breq,
+  output logic damp,    // lx_damper across the coil
   output logic [5:0] state  // Idle ChgL LtoC LtoV CtoL DisL, for the benches
 );
   logic idle, chgl, ltoc, ltov, ctol, disl;
@@ -113,6 +114,10 @@ module afsm (
   assign on2 = ltoc_on | ltov_on | ctol_on;
   assign on4 = ltoc_on | ctol_on;
   assign on5 = ltov_on;
+
+  // Damper on in Idle once its entry dead time has passed. It drops with the exit request, a dead time and a
+  // level shifter plus driver ahead of the next state's switches.
+  assign damp = idle & ~dead;
 
   // Comparator references
   assign selh = ~disl;

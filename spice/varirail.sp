@@ -38,9 +38,10 @@ Cback BACK VSS 11f
 Aadc [RST EN LO HI HSC LSC ACK1 ACK2 DACK BACK]
 + [d_rst d_en d_lo d_hi d_hsc d_lsc d_ack1 d_ack2 d_dack d_back] afsm_adc
 Aafsm [d_rst d_en d_lo d_hi d_hsc d_lsc d_ack1 d_ack2 d_dack d_back]
-+ [d_on1 d_on2 d_on3 d_on4 d_on5 d_selh d_sell d_dreq d_breq d_disl d_ctol d_ltov d_ltoc d_chgl d_idle] afsm_model
-Adac [d_on1 d_on2 d_on3 d_on4 d_on5 d_selh d_sell d_dreq d_breq]
-+ [ON1_R ON2_R ON3_R ON4_R ON5_R SELH_R SELL_R DREQ_R BREQ_R] afsm_dac
++ [d_on1 d_on2 d_on3 d_on4 d_on5 d_selh d_sell d_dreq d_breq d_damp d_disl d_ctol d_ltov d_ltoc d_chgl d_idle]
++ afsm_model
+Adac [d_on1 d_on2 d_on3 d_on4 d_on5 d_selh d_sell d_dreq d_breq d_damp]
++ [ON1_R ON2_R ON3_R ON4_R ON5_R SELH_R SELL_R DREQ_R BREQ_R DAMP_R] afsm_dac
 Astate [d_disl d_ctol d_ltov d_ltoc d_chgl d_idle] [ST_DISL ST_CTOL ST_LTOV ST_LTOC ST_CHGL ST_IDLE] afsm_dac
 
 * output buffers of the logic, kit cells
@@ -60,6 +61,8 @@ Xbsell SELL SELL_R VDDL VSS sg13g2_buf_1
 Xisell SELLB SELL_R VDDL VSS sg13g2_inv_1
 Xbdreq DREQ DREQ_R VDDL VSS sg13g2_buf_2
 Xbbreq BREQ BREQ_R VDDL VSS sg13g2_buf_2
+Xbdamp DAMP DAMP_R VDDL VSS sg13g2_buf_1
+Xidamp DAMPB DAMP_R VDDL VSS sg13g2_inv_1
 Xiheavy HEAVYB HEAVY VDDL VSS sg13g2_inv_1
 
 * level shifters, forced off by por
@@ -72,6 +75,7 @@ Xlsg5 ON5 ON5B OFF LS5 LS5B VDDL VMAX VSS level_shift
 Xlsselh SELH SELHB OFF SELH_H SELH_HB VDDL VIN VSS level_shift
 Xlssell SELL SELLB OFF SELL_H SELL_HB VDDL VIN VSS level_shift
 Xlsheavy HEAVY HEAVYB OFF HEAVY_H HEAVY_HB VDDL VIN VSS level_shift
+Xlsdamp DAMP DAMPB OFF DAMP_H DAMP_HB VDDL VMAX VSS level_shift
 
 * gate drivers, PMOS switches take the inverted output
 Xdrv1 LS1B G1 VIN VSS driver_g1
@@ -84,5 +88,6 @@ Xdrv5 LS5B G5 VMAX VSS driver_g5
 * power stage and switching-node clamps
 Xvmax VIN VOUT VMAX PGND vmax_sel
 Xclamp VIN PGND LX1 LX2 VMAX lx_clamp
+Xdamper LX1 LX2 DAMP_H VMAX VSS lx_damper
 Xpower VIN PGND LX1 LX2 VOUT VMAX G1 G2 G3 G4N G4P G5 SNSH SNSL REPH REPL power_stage
 .ends varirail
