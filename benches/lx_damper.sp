@@ -41,8 +41,7 @@ Vlx2 S2 0 pwl(0 1.2 110n 1.2 110.2n 0 200n 0 200.35n {lx_high} 203n {lx_high} 20
 + 300n 1.2 300.2n {lx_low} 303n {lx_low} 303.2n 1.2 500n 1.2 500.4n {lx_high} 503n {lx_high} 503.4n 1.2)
 Rlx1 S1 LX1 10
 Rlx2 S2 LX2 10
-Vmeter VMAX SVMAX 0
-Xstress LX1 LX2 ON SVMAX 0 lx_damper
+Xstress LX1 LX2 ON VMAX 0 lx_damper
 
 * leakage at rest, off, both nodes at the Idle common mode
 Vleak VMAX LVMAX 0
@@ -55,7 +54,7 @@ Vl2 L2 0 1.2
 set num_threads=1
 save ON LX1 LX2 VMAX xstress.mida xstress.midb xstress.half xstress.gp xstress.gn
 + A04 B04 xcm04.mida xcm04.midb i(Va04) A12 B12 xcm12.mida xcm12.midb i(Va12) A29 B29 xcm29.mida xcm29.midb i(Va29)
-+ i(Vleak) i(Vmeter)
++ i(Vleak)
 tran 10p 600n
 
 * defaults that fail

@@ -4,21 +4,21 @@
 * Skew the gate drive so that the switches close slowly and open fast. The Idle entry request comes at the end of
 * the dead time, while the outgoing gates are still falling, and the slow edges keep the damper off until they are
 * below threshold.
-XIBP GP ON VMAX VMAX sg13_hv_pmos w=16u l=0.45u ng=4         $ fast GP rise, opens the PMOS switches and closes the holds
-XIBN GP ON VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1            $ weak, GP falls in about 1 ns
-XIDP GN GP VMAX VMAX sg13_hv_pmos w=2u l=0.45u ng=1          $ weak, GN rises in about 1 ns after GP
-XIDN GN GP VSS VSS sg13_hv_nmos w=12u l=0.45u ng=3           $ fast GN fall, opens the NMOS switches
+XIBP GP ON VMAX VMAX sg13_hv_pmos w=24u l=0.45u ng=6         $ fast GP rise, opens the PMOS switches and closes the holds
+XIBN GP ON VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1            $ weak, GP falls in about 1 ns
+XIDP GN GP VMAX VMAX sg13_hv_pmos w=3u l=0.45u ng=1          $ weak, GN rises in about 1 ns after GP
+XIDN GN GP VSS VSS sg13_hv_nmos w=18u l=0.45u ng=4           $ fast GN fall, opens the NMOS switches
 
 * LX1 switch
-XNA LX1 GN MIDA VSS sg13_hv_nmos w=80u l=0.45u ng=16         $ 22 Ohm at 0.4 V common mode, carries the low half
-XPA LX1 GP MIDA VMAX sg13_hv_pmos w=160u l=0.45u ng=32       $ 33 Ohm at 2.9 V, where XNA has about 0.1 V of drive
+XNA LX1 GN MIDA VSS sg13_hv_nmos w=120u l=0.45u ng=24        $ 15 Ohm at 0.4 V common mode, carries the low half
+XPA LX1 GP MIDA VMAX sg13_hv_pmos w=240u l=0.45u ng=48       $ 25 Ohm at 2.9 V, where XNA has about 0.1 V of drive
 
 * series resistor
-XR MIDA MIDB VSS rppd w=2u l=2.7u                             $ 380 Ohm, with the switches at 1.2 V the ring's sqrt(L/C) of 470 Ohm, so Q is near 1
+XR MIDA MIDB VSS rppd w=2u l=2.9u                             $ 410 Ohm, with the switches at 1.2 V the ring's sqrt(L/C) of 470 Ohm, so Q is near 1
 
 * LX2 switch
-XNB LX2 GN MIDB VSS sg13_hv_nmos w=80u l=0.45u ng=16         $ mirror of XNA
-XPB LX2 GP MIDB VMAX sg13_hv_pmos w=160u l=0.45u ng=32       $ mirror of XPA
+XNB LX2 GN MIDB VSS sg13_hv_nmos w=120u l=0.45u ng=24        $ mirror of XNA
+XPB LX2 GP MIDB VMAX sg13_hv_pmos w=240u l=0.45u ng=48      $ mirror of XPA
 
 * follower taps
 XR1 VMAX TAPN VSS rhigh w=0.5u l=100u b=23                    $ 7.1 MOhm, 0.15 uA from VMAX at 2.8 V for the string
