@@ -21,7 +21,7 @@ XNB LX2 GN MIDB VSS sg13_hv_nmos w=120u l=0.45u ng=24        $ mirror of XNA
 XPB LX2 GP MIDB VMAX sg13_hv_pmos w=240u l=0.45u ng=48      $ mirror of XPA
 
 * follower taps
-XR1 VMAX TAPN VSS rhigh w=0.5u l=100u b=23                    $ 7.1 MOhm, 0.15 uA from VMAX at 2.8 V for the string
+XR1 VMAX TAPN VSS rhigh w=0.5u l=100u b=23                    $ 7.1 MOhm, 0.14 uA from VMAX at 2.8 V for the string
 XR2 TAPN TAPP VSS rhigh w=0.5u l=100u b=13                    $ 4.2 MOhm, taps 0.22 VMAX apart, well short of two thresholds
 XR3 TAPP VSS VSS rhigh w=0.5u l=100u b=23                     $ matched to XR1, so the taps straddle VMAX/2
 XCN TAPN VSS cap_cmim w=13u l=13u                             $ 0.25 pF, keeps the tap still when HALF kicks the follower gate
