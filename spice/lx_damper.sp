@@ -13,12 +13,13 @@ XIDN GN GP VSS VSS sg13_hv_nmos w=18u l=0.45u ng=4           $ fast GN fall, ope
 XNA LX1 GN MIDA VSS sg13_hv_nmos w=120u l=0.45u ng=24        $ 15 Ohm at 0.4 V common mode, carries the low half
 XPA LX1 GP MIDA VMAX sg13_hv_pmos w=240u l=0.45u ng=48       $ 25 Ohm at 2.9 V, where XNA has about 0.1 V of drive
 
-* series resistor
-XR MIDA MIDB VSS rppd w=2u l=2.9u                             $ 410 Ohm, with the switches at 1.2 V the ring's sqrt(L/C) of 470 Ohm, so Q is near 1
+* Size the series resistor to the ring. The 33.9 MHz Idle ring of the extracted core gives 10.0 pF with the
+* 2.2 uH coil, so sqrt(L/C) is 470 Ohm.
+XR MIDA MIDB VSS rppd w=2u l=2.9u                             $ 410 Ohm, 470 Ohm with the switches at 1.2 V, so Q is near 1
 
 * LX2 switch
 XNB LX2 GN MIDB VSS sg13_hv_nmos w=120u l=0.45u ng=24        $ mirror of XNA
-XPB LX2 GP MIDB VMAX sg13_hv_pmos w=240u l=0.45u ng=48      $ mirror of XPA
+XPB LX2 GP MIDB VMAX sg13_hv_pmos w=240u l=0.45u ng=48       $ mirror of XPA
 
 * follower taps
 XR1 VMAX TAPN VSS rhigh w=0.5u l=100u b=23                    $ 7.1 MOhm, 0.14 uA from VMAX at 2.8 V for the string
