@@ -69,7 +69,7 @@ tt: deps rtl layout
 
 # Block benches at the typical corner, from a configuration written into build/
 BLOCK_BENCHES := cmp_hs cmp_ls cmp_win power_ron power_drive power_off lx_clamp vmax_sel \
-	limit_ref_trip delay_line por_seq iref_corners divider window window_lag
+	limit_ref_trip delay_line por_seq iref_corners divider window window_lag window_pickup
 CELL_FILES := $(filter-out spice/varirail.sp,$(wildcard spice/*.sp))
 
 build/blocks.toml: Makefile $(CELL_FILES)

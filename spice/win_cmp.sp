@@ -6,8 +6,10 @@ XT1 tail BIAS VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; unit devices, 10 uA tail
 XT2 tail BIAS VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; unit devices, 10 uA tail
 
 * input pair
-XIA da INP tail VIN sg13_hv_pmos w=128u l=1u ng=8 ; same 128 um2 as before at half the length, Id/gm 47 mV so the loads count less
-XIB db INN tail VIN sg13_hv_pmos w=128u l=1u ng=8 ; matched to XIA
+* Tie the pair's n-well to its sources. On VIN the body effect moved the tail by a quarter of VIN,
+* and the gates passed that to FB through the divider's 190 kOhm as 6.4% of a 200 kHz ripple.
+XIA da INP tail tail sg13_hv_pmos w=128u l=1u ng=8 ; 128 um2 at 1 um for Id/gm 47 mV, well on the tail
+XIB db INN tail tail sg13_hv_pmos w=128u l=1u ng=8 ; matched to XIA, in the same well
 
 * preamp loads
 RLA da VSS VSS rhigh w=1.5u l=140u b=0 ; 134 kOhm, drain near 0.65 V for a gain of 14, and 200 um2 for 0.2 mV of offset
