@@ -1,8 +1,13 @@
 * Converter board around varirail
 
+* Give the input supply a tone in series, off unless a deck sets tone_amplitude. Set it after the
+* include of this file, because the later .param wins.
+.param tone_amplitude=0 tone_frequency=200k
+
 * input supply ramps up through its source impedance, board capacitor with ESR
 Vsupply vsupply 0 pwl(0 0 0.5u {vin_v})
-Rsource vsupply vboard 50m
+Vtone vtone vsupply sin(0 {tone_amplitude} {tone_frequency})
+Rsource vtone vboard 50m
 Rboard_esr vboard cboard_top 10m
 Cboard cboard_top 0 4.7u
 Vin_meter vboard VIN 0

@@ -27,7 +27,9 @@ BENCHES = {
     "ripple": {"range": "light"},
     "track": {"range": "heavy", "mean": (4e-6, 10e-6)},
     "light": {"range": "light", "mean": (4e-6, 10e-6)},
+    "psrr": {"range": "heavy", "tone": (200e3, 6e-6, 4)},
 }
+TONE_MIN_V = 1e-3            # an input tone below this was not applied
 
 
 class MeasureError(Exception):
@@ -363,6 +365,45 @@ def common_figures(waves, vddl, peak, count_after):
     return figures
 
 
+def tone_amplitude(time, values, frequency, start, periods):
+    """Amplitude at one frequency over exactly a whole number of periods from start, on any time grid."""
+    stop = start + periods / frequency
+    window(time, start, stop)
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    sampled = np.interp(grid, time, values)
+    if not np.all(np.isfinite(sampled)):
+        raise MeasureError("the tone window holds values that are not numbers")
+    sampled = sampled - np.trapezoid(sampled, grid) / (stop - start)
+    phase = 2.0 * np.pi * frequency * grid
+    cosine = np.trapezoid(sampled * np.cos(phase), grid)
+    sine = np.trapezoid(sampled * np.sin(phase), grid)
+    return 2.0 * float(np.hypot(cosine, sine)) / (stop - start)
+
+
+def tone_rejection(time, vin, vout, frequency, start, periods):
+    """The tone on VIN and on VOUT over whole periods from start, in V, and the rejection between them in dB."""
+    vin_tone = tone_amplitude(time, vin, frequency, start, periods)
+    vout_tone = tone_amplitude(time, vout, frequency, start, periods)
+    if vin_tone < TONE_MIN_V:
+        raise MeasureError(f"the input tone is {1e3 * vin_tone:.3g} mV, so it was not applied")
+    if vout_tone <= 0.0:
+        raise MeasureError("the output holds no tone at all")
+    return vin_tone, vout_tone, 20.0 * float(np.log10(vin_tone / vout_tone))
+
+
+def tone_figures(waves, frequency, start, periods):
+    """Rejection of the input tone at the output over the whole window, and the worse of its two halves."""
+    time = wave(waves, "time")
+    vin = wave(waves, "v(vin)")
+    vout = wave(waves, "v(vout)")
+    half = periods // 2
+    vin_tone, vout_tone, rejection = tone_rejection(time, vin, vout, frequency, start, periods)
+    first = tone_rejection(time, vin, vout, frequency, start, half)[2]
+    second = tone_rejection(time, vin, vout, frequency, start + half / frequency, periods - half)[2]
+    return {"vin_tone_mv": 1e3 * vin_tone, "vout_tone_mv": 1e3 * vout_tone, "psrr_db": rejection,
+            "psrr_half_min_db": min(first, second)}
+
+
 def bench_figures(bench, waves, vddl, iload=None, start=0.0):
     if bench not in BENCHES and bench != "idle":
         raise MeasureError(f"unknown bench {bench}")
@@ -372,6 +413,8 @@ def bench_figures(bench, waves, vddl, iload=None, start=0.0):
         supply = wave(waves, "i(vin_meter)") + wave(waves, "i(vddl_meter)")
         return {"idle_ua": 1e6 * mean_over(time, supply, 3e-6, 6e-6)}
     condition = BENCHES[bench]
+    if "tone" in condition:
+        return tone_figures(waves, *condition["tone"])
     peak = PEAK_A[condition["range"]]
     figures = {}
     count_after = RELEASE_S
