@@ -448,12 +448,13 @@ def bench_figures(bench, waves, vddl, iload=None, start=0.0):
         supply = wave(waves, "i(vin_meter)") + wave(waves, "i(vddl_meter)")
         return {"idle_ua": 1e6 * mean_over(time, supply, 3e-6, 6e-6)}
     condition = BENCHES[bench]
-    if "tone" in condition:
-        return tone_figures(waves, *condition["tone"])
     peak = PEAK_A[condition["range"]]
     figures = {}
     count_after = RELEASE_S
-    if "mean" in condition:
+    if "tone" in condition:
+        figures.update(tone_figures(waves, *condition["tone"]))
+        count_after = condition["tone"][1]
+    elif "mean" in condition:
         first, last = condition["mean"]
         reference = 4.0 * mean_over(time, wave(waves, "v(ref_src)"), first, last)
         figures["error_mv"] = 1000.0 * abs(mean_over(time, vout, first, last) - reference)

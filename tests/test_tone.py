@@ -62,8 +62,18 @@ def test_psrr_bench_figures():
     print("the psrr entry of the bench table reaches the tone figures")
     time = uneven_time()
     waves = tone_waves(time, 0.047, lambda t: 0.00047 + 0 * t)
+    zero = np.zeros_like(time)
+    waves.update({"v(lx1)": zero, "v(lx2)": zero, "v(xdut.vmax)": zero + 3.0, "v(ref_src)": zero + 0.3,
+                  "i(lcoil)": zero, "v(xdut.hsc)": zero, "v(xdut.lsc)": zero, "v(xdut.xdamper.mida)": zero,
+                  "v(xdut.xdamper.midb)": zero})
+    pulse = (time > 10e-6) & (time < 10.2e-6)
+    for state in measure.STATES:
+        waves[f"v(xdut.st_{state})"] = zero
+    waves["v(xdut.st_chgl)"] = np.where(pulse, 1.2, 0.0)
+    waves["v(xdut.st_idle)"] = np.where(pulse, 0.0, 1.2)
     figures = measure.bench_figures("psrr", waves, 1.2)
     assert figures["psrr_db"] == pytest.approx(40.0, abs=0.1)
+    assert figures["entries_chgl"] == 1 and "vds_max_v" in figures
 
 
 def test_missing_output_fails():
