@@ -24,6 +24,7 @@ BENCHES = {
     "efficiency": {"range": "heavy"},
     "step": {"range": "heavy", "step": (0.9, 3.0)},
     "downstep": {"range": "heavy", "step": (3.0, 1.2)},
+    "downstep_light": {"range": "light", "step": (3.3, 0.8)},
     "ripple": {"range": "light"},
     "track": {"range": "heavy", "mean": (4e-6, 10e-6)},
     "light": {"range": "light", "mean": (4e-6, 10e-6)},

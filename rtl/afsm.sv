@@ -2,6 +2,10 @@
 `timescale 1ns/1ps
 
 // Generalised C element, set and reset never overlap by construction
+// Hold the state in the kit's latch with reset, set on its gate and D tied high, instead of in a keeper loop of
+// gates. A runt on set, as when ls_cmp recovers just as the blank acknowledge rises, then either sets the latch
+// or leaves it alone, where the loop that abc built from an inverter, a nand2b and an a21oi let it circulate.
+// D is tied high so that no data edge can race the closing gate.
 (* keep_hierarchy *)
 module afsm_gc (
   input  logic set,
@@ -9,7 +13,16 @@ module afsm_gc (
   input  logic clear,
   output logic q
 );
-  assign q = ~clear & (set | (q & ~reset));
+`ifdef SYNTHESIS
+  sg13g2_dlhrq_1 u_latch (.D(1'b1), .GATE(set), .RESET_B(~(clear | reset)), .Q(q));
+`else
+  always_latch begin
+    if (clear | reset)
+      q = 1'b0;
+    else if (set)
+      q = 1'b1;
+  end
+`endif
 endmodule
 
 module afsm (
