@@ -213,7 +213,8 @@ raised LO at 2.968 V and the output fell to 2.956 V (settle_us 11.61). The earli
 at 2.959 V and let the output fall to 2.945 V (settle_us 999, so the output never settled). The new comparator
 with the old divider reached 2.950 V (settle_us 21.9). The larger comparator failed the step through this lag,
 not through its delay, and it failed the same way with the kit's Schottky cell in lx_clamp. The divider's
-speed-up capacitor is now a 12 um square, which holds the lag within 7.4 ns at tt, ss_cold and ff_hot
+speed-up capacitor became a 12 um square (10.3 um since the input wells sit on the tail, see "Input ripple
+rejection"), which held the lag within 7.4 ns at tt, ss_cold and ff_hot
 (window_lag bench). After a 50 mV output step in 100 ns, FB overshoots by 0.7 mV at tt and 3.3 mV at ss_cold,
 referred to the output. The divider bench now loads FB and FBH with the two comparators instead of 50 fF each.
 There a 2.5 V output step in 1 ns leaves FB 33% high after 5 ns and 11% high after 50 ns (tt), against 40% and
@@ -327,6 +328,77 @@ and the extracted block releases 105 to 210 mV below the input (141 mV at tt, 18
 droop of 47 to 67 mV. At that point the well diodes of M5 and M4P see under 0.25 V forward. The runs used a
 configuration in build/ with the extracted vmax_sel and the crossing corner added.
 
+## The Idle damper
+
+lx_damper puts a 410 Ohm rppd across the coil through two transmission gates (120 um NMOS, 240 um PMOS each),
+closed in Idle once its entry dead time has passed. The Idle ring of the extracted core runs at 33.9 MHz, which
+with the 2.2 uH coil gives 10.0 pF and a characteristic impedance of 470 Ohm, so the resistor with its switches
+damps the ring to a Q near 1. While the damper is open, two 4 um NMOS hold the middle nets MIDA and MIDB at a
+node HALF near VMAX/2, which a push-pull follower on two rhigh taps holds with no current at rest. The gate drive
+is skewed, so the gates close 1.85 ns after ON rises and open 0.39 ns after it falls (lx_damper bench, tt).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| both switches in series at 0.4, 1.2 and 2.9 V common mode, Ohm | 30, 57, 49 | 31, 102, 57 | 32, 50, 46 |
+| worst device, LX2 minus LX1 at +4 V and -4 V for 3 ns, 3.0 V in, V | 2.29, 2.14 | 2.27, 2.19 | 2.30, 2.21 |
+| leakage from VMAX, uA | 0.14 | 0.14 | 0.23 |
+
+Those figures are from the lx_damper bench (schematic). In the efficiency bench at tt the extracted core gives
+71.84% (71.74% without the damper) and the schematic copy 71.71% (71.75%), the worst ring after the first
+100 ns of an Idle is 1.9 mV against 1.84 to 2.08 Vpp without the damper, no hs_cmp or ls_cmp edge falls in that
+part of an Idle, and the worst damper switch holds 2.77 V. The run took 21.5 s of CPU per simulated us and
+no rerun. The ring bench (1.2 V, 1 mA, light range) gives a ring of 0.9, 0.7 and 1.9 mV at tt, ss_cold and
+ff_hot, and the ripple bench at tt 14.5 mVpp in one attempt at 27.6 s per simulated us (runs of the damper's
+first cut, outside CI, `signoff sim signoff/varirail.toml BENCH --corner NAME`).
+
+**The first damper switches were far too small.** A 20 um NMOS with a 40 um PMOS gave 182 to 341 Ohm for the
+pair, and 80 um with 160 um still 153 Ohm at 1.2 V common mode and ss_cold, where both devices have little
+overdrive at 2.5 V in. The switches are now 120 um and 240 um (102 Ohm at that point).
+
+**An open PMOS switch pulled the middle up to LX2.** The first hold fed a 1 pF node from a 10 MOhm divider
+through 1 um NMOS holds. When LX2 sits a clamp drop above VMAX in a dead time, the PMOS at LX2 conducts tens of
+uA, because its gate sits at VMAX, and it lifted the middle from 1.4 to 3.3 V, so the LX1 side held 3.72 V. The
+divider now drives only the gates of the follower, and the holds are 4 um. The bench holds each polarity for
+3 ns, twice the longest dead delay, at 0.5 V beyond the rails.
+
+**With one tap the middle sat at the follower's lower edge.** The open NMOS switches conduct while LX1 is below
+ground, which pulled HALF a threshold below its single tap, and the LX2 switch held 3.01 V at 2.8 V in (6 us
+efficiency run with the damper held open, tt, extracted). Two taps 0.22 VMAX apart keep HALF within about 0.9
+to 1.8 V at 2.8 V.
+
+**The damper closed while the outgoing gates were still falling.** damp rises as the Idle entry dead time ends,
+and its level shifter crossed VMAX/2 about 0.2 ns after G2 and G4N fell below 0.6 V. The skewed gate drive now
+closes the switches about 2 ns after the outgoing gates are off, and opens them at least 2.5 ns before the
+first incoming gate turns on (efficiency bench, tt, extracted).
+
+HALF settles slowly after start-up, because the follower sources only subthreshold current near the edge of its
+band: the middle was 0.40 V at 1.7 us, 0.54 V at 3.4 us and 1.05 V at 41 us of the efficiency run (tt,
+extracted). The converter benches hold the damper switches in own rows. A split of the HALF capacitor between VMAX and VSS, which would
+start HALF near VMAX/2, has not been tried.
+
+## Input ripple rejection
+
+**The output followed 200 kHz on the input at 12 dB (R4.5).** With 50 mV at 200 kHz on a 2.8 V input, the
+output carried 11.8 mV against 47.2 mV on VIN, 12.1 dB (psrr bench, tt). The input pairs of both window
+comparators had their n-well on VIN. Through the body effect their tail moved by a quarter of the ripple, and
+the gates passed that to FB and FBH against the 190 kOhm of the divider, while REF, driven through 1 kOhm, stayed
+still. So the ripple appeared across each comparator, 6.4% of VIN across LO and 6.2% across HI (window_pickup
+bench). A copy with the bias and the tail sources on a clean supply picked up the same 6.4%, and a copy with only
+the wells on a clean supply 0.05%, so neither the bias nor the tails carried it. Each pair now sits in a well of
+its own, tied to its tail. The pickup is 0.04 to 0.11% over the corners, and the psrr bench gives 39.2 dB at tt,
+35.7 dB at ss_cold and 37.9 dB at ff_hot, in one attempt each at 18 to 20 s per simulated us (schematic of the
+window, extracted core, before the damper, outside CI).
+
+**The tied wells left FB ahead of the output.** With the gate-to-well capacitance now bootstrapped by the tail,
+the 12 um speed-up capacitor of the divider overcompensated, and FB led the output by 24 ns on the window_lag
+ramp with 8.2 mV of overshoot (tt). The capacitor is now a 10.3 um square, which holds the lag between -5.0 and
+6.0 ns at tt, ss_cold and ff_hot with at most 2.3 mV of overshoot. Without the body effect the tail sits about
+0.5 V lower, so at 0.8 V out the pair keeps 0.18 V (tt) or 0.14 V (ff_hot) from drain to source and the preamp
+gain falls from 13.5 to 12.1 (tt) and from 10.0 to 7.3 (ff_hot). The thresholds at 0.8 V out moved by less
+than 0.1 mV. The cmp_win delay is 25.8, 24.2 and 21.2 ns at tt, ss_cold and ff_hot (24.3, 31.2 and 19.9 ns
+before). The window rows hold: LO at -9.66 mV and HI at 132.73 mV at tt, one-sigma offsets of 0.60 and 0.72 mV
+in 20 samples (window bench, tt).
+
 ## Crossings
 
 Each block's shortest bench and the track bench were run once, outside CI, at four crossings, from a
@@ -409,7 +481,8 @@ LX2 to ground, about 300 Ohm and driven from the Idle state, stopped the ring an
 whole ripple bench at tt without a rerun at 30.3 s per simulated us (13.8 mVpp), but cut the extracted
 efficiency at tt from 71.74% to 71.32%, because every Idle discharged the common mode of both switch nodes,
 about 35 pF, which ChgL then charged again from the input (ripple and efficiency benches, tt, extracted, runs
-outside CI). The damper is not in the circuit.
+outside CI). That damper is not in the circuit. The damper across the coil that replaced it is described
+under "The Idle damper".
 
 **The block benches ran at their print step.** ngspice takes the print step as the maximum step when none is
 given, so the trip bench ran 4.3 us at 0.1 ns and took 41.6 s a run, 23 runs a CI. With a 0.5 ns maximum step
