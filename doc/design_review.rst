@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases
 by hand and with small event models of the coil and output capacitor. The table keeps every finding that
 survived checking, with its fix and the run that covers it. Findings DR1 to DR9 are from the first review,
-R2.1 to R2.6 from the second, R3.1 to R3.4 from the runs of the first circuit, and DR10 to DR14 from the
-review of the switching-node clamps and the zones. "Pending" names a part of the project that is not built
+R2.1 to R2.6 from the second, R3.1 to R3.4 from the runs of the first circuit, DR10 to DR14 from the
+review of the switching-node clamps and the zones, and R4.1, R4.4 to R4.6 and DR15 from the runs and the
+review of the closed and drawn circuit. R4.2, R4.3 and DR16 to DR18 of that review belong to the wire loads,
+the window and the zones, which are not built yet. "Pending" names a part of the project that is not built
 yet and stands in ``signoff/pending``.
 
 .. list-table::
@@ -177,3 +179,39 @@ yet and stands in ``signoff/pending``.
      - lx_clamp bench rows clamp_m1_vds to clamp_m5_vds at 3.0 V in: 3.41 to 3.60 V, pending. A cascoded
        M1 and M3 were tried on the schematic (2.12 to 2.55 V, 70.92% at tt) and are not in the circuit,
        for the reasons in the design notes; cascode stays pending.
+   * - R4.1
+     - Every Idle rang undamped (Q near 200), so hs_cmp and ls_cmp toggled in it and ngspice stopped the
+       light-range run at an Idle to ChgL edge.
+     - Blocks CI time
+     - lx_damper, 410 ohm rppd through two transmission gates across the coil, closed in Idle once its entry
+       dead time has passed.
+     - ring and efficiency benches: ring_light, ring_efficiency, idle_edges_hs_light, idle_edges_ls_light,
+       idle_edges_hs_efficiency, idle_edges_ls_efficiency; the attempts_* rows of every converter bench.
+   * - R4.4
+     - From a checkout whose path holds capitals, ngspice lowercased the co-simulator path, the machine got
+       no ports, every converter bench failed and some hung.
+     - Product benches fail for a user
+     - The runner links the co-simulator into the run folder under a lowercase name and stops a run at once
+       when ngspice reports that the co-simulator did not load.
+     - tests/test_checkout_path.py and the co-simulator cases of tests/test_transient.py.
+   * - R4.5
+     - The output followed 200 kHz on the input at 12.3 dB, because the window comparators' input wells on
+       VIN coupled the ripple into FB through the body effect.
+     - Misses the specification's 20 dB
+     - Each input pair sits in a well tied to its tail; the divider's speed-up capacitor follows.
+     - psrr bench, row psrr_transistor at every corner; window_pickup rows. The model's own row is pending
+       with the model.
+   * - R4.6
+     - The mapped machine oscillated at one instant in the second CtoL of a light-range down-step at
+       ss_cold, when a runt on the set of the CtoL dead-time element circulated in its gate loop.
+     - Stalls the transient, a ring on silicon
+     - Each C element is a kit latch with reset (sg13g2_dlhrq_1), so a runt sets it or leaves it alone.
+     - tests/test_afsm_ctol_loop.py replays the inputs on the RTL and the mapped netlist; downstep_light
+       bench, row downstep_light_settle at every corner.
+   * - DR15
+     - An open damper holds about 4 V across the coil in either polarity, and an NMOS alone does not conduct
+       at an Idle common mode near 2.9 V.
+     - Device overstress; a damper that does not conduct
+     - Two transmission gates with the resistor between them, the middle held near VMAX/2 while open.
+     - lx_damper bench rows damper_vds_pos, damper_vds_neg, damper_ron_low, damper_ron_mid,
+       damper_ron_high; damper_vds_* rows of the converter benches.
