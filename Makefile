@@ -25,7 +25,7 @@ deps:
 	@$(PYTHON_EXE_OR) -c "import klayout.db" 2>/dev/null || { \
 		echo "deps: the layout needs the klayout module in $(PYTHON_EXE_OR) (pip install klayout)"; exit 1; }
 
-rtl: build/rtl/afsm_cosim
+rtl: build/rtl/afsm_cosim build/rtl/sg13g2_cells.v
 
 build/rtl/typ.lib: $(CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 	mkdir -p build/rtl
@@ -37,9 +37,15 @@ build/rtl/afsm_mapped.v: rtl/afsm.sv rtl/synth.ys build/rtl/typ.lib
 build/rtl/sg13g2_cells.v: scripts/icarus_cells.py $(CELLS)/verilog/sg13g2_stdcell.v
 	$(PYTHON) scripts/icarus_cells.py $(CELLS)/verilog/sg13g2_stdcell.v $@
 
-build/rtl/afsm_cosim: rtl/afsm_cosim.v build/rtl/afsm_mapped.v build/rtl/sg13g2_cells.v
+# The co-simulated machine gives every cell the one-tick delay of 1 ps. With the Liberty delays, d_cosim's Icarus
+# shim runs the machine ahead of ngspice while cell events are pending, so every step that ngspice rejects
+# reaches the machine late ("time reversal"), and those runs stopped on their time step.
+build/rtl/sg13g2_cells_unit.v: scripts/icarus_cells.py $(CELLS)/verilog/sg13g2_stdcell.v
+	$(PYTHON) scripts/icarus_cells.py --unit-delay 0.001 $(CELLS)/verilog/sg13g2_stdcell.v $@
+
+build/rtl/afsm_cosim: rtl/afsm_cosim.v build/rtl/afsm_mapped.v build/rtl/sg13g2_cells_unit.v
 	iverilog -g2012 -o $@ -s afsm_cosim rtl/afsm_cosim.v build/rtl/afsm_mapped.v \
-		build/rtl/sg13g2_cells.v $(CELLS)/verilog/sg13g2_udp.v
+		build/rtl/sg13g2_cells_unit.v $(CELLS)/verilog/sg13g2_udp.v
 
 # Drawn core: GDS from the klayout.db script, Magic's extraction through signoff, fingers merged
 LAYOUT_CELLS := power_stage vmax_sel level_shift driver_g1 driver_g2 driver_g3 driver_g4n driver_g4p driver_g5

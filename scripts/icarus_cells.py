@@ -141,6 +141,8 @@ def main(argv=None):
     parser.add_argument("output")
     parser.add_argument("--liberty", help=f"delay tables (default: ../lib/{LIBERTY_NAME} beside the models)")
     parser.add_argument("--zero-delay", action="store_true", help="leave every cell without delay")
+    parser.add_argument("--unit-delay", type=float, default=None, metavar="NS",
+                        help="give every timed output this one delay in place of the Liberty's")
     args = parser.parse_args(argv)
 
     # Read the models and the delay tables
@@ -159,6 +161,12 @@ def main(argv=None):
         except (OSError, CellError) as error:
             sys.exit(f"icarus_cells.py: {error}")
         print(f"icarus_cells.py: read delays of {len(delays)} cells from {liberty}")
+        if args.unit_delay is not None:
+            if args.unit_delay <= 0.0:
+                sys.exit("icarus_cells.py: --unit-delay must be above zero")
+            delays = {cell: {pin: (args.unit_delay, args.unit_delay) if rise or fall else (0.0, 0.0)
+                             for pin, (rise, fall) in pins.items()} for cell, pins in delays.items()}
+            print(f"icarus_cells.py: every timed output delayed by {args.unit_delay:g} ns")
 
     # Convert and check
     try:

@@ -137,3 +137,18 @@ def test_liberty_option(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "not #(0.050, 0.030)" in (tmp_path / "out.v").read_text()
+
+
+def test_unit_delay_option(tmp_path):
+    source = tmp_path / "inv.v"
+    source.write_text(INVERTER)
+    liberty = tmp_path / "tiny.lib"
+    liberty.write_text(LIBERTY)
+    print("converting with one unit delay on every timed output")
+    result = subprocess.run([sys.executable, SCRIPT, "--liberty", str(liberty), "--unit-delay", "0.001", str(source),
+                             str(tmp_path / "out.v")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "not #(0.001, 0.001)" in (tmp_path / "out.v").read_text()
+    result = subprocess.run([sys.executable, SCRIPT, "--liberty", str(liberty), "--unit-delay", "0", str(source),
+                             str(tmp_path / "zero.v")], capture_output=True, text=True)
+    assert result.returncode != 0

@@ -35,6 +35,36 @@ replays the sequence on the RTL and the mapped netlist, and the state machine be
 there. The latches still reopen while a dead time ends, so a window bit that changes at that instant is the
 metastable sample that the mutual-exclusion elements of the zones are to settle.
 
+**The mapped machine oscillated at one instant in a light-range down-step (R4.6).** In the 3.3 to 0.8 V step at
+2.5 V in, 5 mA, light range, ss_cold, the second CtoL was entered from DisL with 5 mA of forward current while
+ls_cmp still showed a stale reverse-limit trip. It dropped that trip at about 3.097 us, in the same input
+vector in which the blank acknowledge rose, with HI high, so `leave_ctol = ctol & back & (lsc | ~hi)` gave a
+zero-width pulse on the set of the CtoL dead-time element. abc had built each C element as a loop of three
+gates (an inverter on set, a nand2b of q and reset, an a21oi back to q). With zero cell delays the pulse went
+round that loop for good, `ctol_d` and `dead` toggled at one instant, and Icarus never handed back to ngspice.
+The RTL takes the pulse as a set, so only the mapped netlist hung, and on silicon the same runt can leave the
+loop half-set. Each C element is now the kit's latch with reset (sg13g2_dlhrq_1): set drives its gate with D
+tied high, and reset and clear drive RESET_B, so a runt on set either sets the latch or leaves it alone. Note
+that reset now wins over set, where set used to win; the two never overlap in the replay. The sample latches
+of LO, HI and the comparators were left behavioural by the mapping and are now sg13g2_dlhq_1 cells.
+`tests/cases/afsm_ctol_loop.sv` replays the inputs of that ss_cold run on the RTL and the mapped netlist, with
+and without cell delays, and fails on the machine before the change ("the C elements oscillate at
+3097000 ns"). Leakage of the mapped machine rose from 9.3 to 13.5 nW and its area from 735 to 1205 um2 (typical
+Liberty).
+
+**The Liberty cell delays brought time-step stops back into the co-simulation.** `scripts/icarus_cells.py`
+can give each cell output its slowest typical rise and fall delay (inv_1 0.056 and 0.054 ns at 0.1 ns slew and
+5 fF). With those delays d_cosim's Icarus shim runs the machine ahead of ngspice while cell events are pending,
+and every step that ngspice then rejects reaches the machine late ("time reversal in Icarus Shim VPI", inputs
+late by a median of 17 ps and up to 0.65 ns, 622 times in the light run at tt). The ripple run at tt then
+stopped at 3.448 us in the first ChgL after an Idle, 0.3 ns into the rise of G3, and the efficiency run at
+ss_cold at 8.85 us, where the same circuit with zero-delay cells ran on (debug runs outside CI, 3.6 us window of
+the ripple deck, tt). The same window with every cell at the Icarus tick of 1 ps ran on with no time reversal.
+The co-simulated machine therefore carries that unit delay on every cell, so a loop that remains still rings
+in time instead of stalling, and the logic tests run the Liberty delays in Icarus alone. A scan of all 1024
+input vectors at the failing instant found 12 that still loop with zero-delay cells, all with dack and back
+high together in CtoL, which the delay lines never produce, and none that loop with delays.
+
 **Every converter bench failed from a checkout whose path holds capitals (R4.4).** ngspice lowercases the
 netlist, and with it the co-simulator path that `benches/transient.py` wrote into each converter deck. The
 file was not found ("Unable to open input file"), d_cosim came up with no ports ("mismatched
