@@ -58,8 +58,8 @@ can give each cell output its slowest typical rise and fall delay (inv_1 0.056 a
 and every step that ngspice then rejects reaches the machine late ("time reversal in Icarus Shim VPI", inputs
 late by a median of 17 ps and up to 0.65 ns, 622 times in the light run at tt). The ripple run at tt then
 stopped at 3.448 us in the first ChgL after an Idle, 0.3 ns into the rise of G3, and the efficiency run at
-ss_cold at 8.85 us, where the same circuit with zero-delay cells ran on (debug runs outside CI, 3.6 us window of
-the ripple deck, tt). The same window with every cell at the Icarus tick of 1 ps ran on with no time reversal.
+ss_cold at 8.85 us. The first 3.6 us of the ripple deck at tt ran past that instant with zero-delay cells, and
+with every cell at the Icarus tick of 1 ps, with no time reversal (debug runs outside CI).
 The co-simulated machine therefore carries that unit delay on every cell, so a loop that remains still rings
 in time instead of stalling, and the logic tests run the Liberty delays in Icarus alone. A scan of all 1024
 input vectors at the failing instant found 12 that still loop with zero-delay cells, all with dack and back
