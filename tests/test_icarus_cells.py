@@ -127,28 +127,25 @@ def test_zero_delay_option(tmp_path):
     assert "not (Y, A);" in (tmp_path / "out.v").read_text()
 
 
-def test_liberty_option(tmp_path):
+@pytest.mark.parametrize("options, expected", [([], "not #(0.050, 0.030)"),
+                                              (["--unit-delay", "0.001"], "not #(0.001, 0.001)")])
+def test_liberty_option(tmp_path, options, expected):
     source = tmp_path / "inv.v"
     source.write_text(INVERTER)
     liberty = tmp_path / "tiny.lib"
     liberty.write_text(LIBERTY)
-    print("converting with a given Liberty")
-    result = subprocess.run([sys.executable, SCRIPT, "--liberty", str(liberty), str(source), str(tmp_path / "out.v")],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    assert "not #(0.050, 0.030)" in (tmp_path / "out.v").read_text()
-
-
-def test_unit_delay_option(tmp_path):
-    source = tmp_path / "inv.v"
-    source.write_text(INVERTER)
-    liberty = tmp_path / "tiny.lib"
-    liberty.write_text(LIBERTY)
-    print("converting with one unit delay on every timed output")
-    result = subprocess.run([sys.executable, SCRIPT, "--liberty", str(liberty), "--unit-delay", "0.001", str(source),
+    print(f"converting with a given Liberty and options {options}")
+    result = subprocess.run([sys.executable, SCRIPT, "--liberty", str(liberty), *options, str(source),
                              str(tmp_path / "out.v")], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert "not #(0.001, 0.001)" in (tmp_path / "out.v").read_text()
+    assert expected in (tmp_path / "out.v").read_text()
+
+
+def test_unit_delay_must_be_positive(tmp_path):
+    source = tmp_path / "inv.v"
+    source.write_text(INVERTER)
+    liberty = tmp_path / "tiny.lib"
+    liberty.write_text(LIBERTY)
     result = subprocess.run([sys.executable, SCRIPT, "--liberty", str(liberty), "--unit-delay", "0", str(source),
                              str(tmp_path / "zero.v")], capture_output=True, text=True)
     assert result.returncode != 0
