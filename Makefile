@@ -70,8 +70,7 @@ test: deps rtl
 # Every bench of varirail.toml at the typical corner, side by side on the machine's cores (one ngspice thread
 # each), then the table of every row against its limit and the minutes it took
 CORES ?= $(shell nproc)
-TT_BENCHES := efficiency step ripple idle track downstep light ring psrr downstep_light startup trip \
-	delay_line lx_clamp cmp_hs cmp_ls window lx_damper
+TT_BENCHES = $(shell sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p;}' signoff/varirail.toml)
 
 tt: deps rtl layout
 	@start=$$(date +%s); \

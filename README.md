@@ -25,6 +25,7 @@ Sections 2 and 3).
    gate_ack (G1, G2) ─► afsm       por ─► level_shift, afsm reset
    bias (beta multiplier) ─► comparator tails      iref ─► limit_ref, delay lines
    lx_clamp (Schottky) ─► LX1, LX2 to PGND, VIN and VMAX
+   lx_damper (rppd through two transmission gates) ─ LX1 to LX2, closed in Idle
 ```
 
 The core (power_stage, vmax_sel, the six drivers and level_shift) is drawn by `layout/core.py` with the kit's
@@ -87,7 +88,7 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make tt` | installs numpy and pytest with pip where they are missing and checks the klayout module, builds the mapped state machine and the drawn core, then runs every converter bench at the typical corner and prints its figures |
+| `make tt` | installs numpy and pytest with pip where they are missing and checks the klayout module, builds the mapped state machine and the drawn core, then runs every bench of varirail.toml at the typical corner side by side on the machine's cores, one ngspice thread each, and ends with one table of every row against its limit and the minutes it took |
 | `make test` | the same set-up, then the project tests |
 
 `make check` is what CI runs: it builds from source, runs the project tests, runs `signoff run` on every
