@@ -94,7 +94,7 @@ build/blocks.toml: Makefile $(CELL_FILES)
 blocks: build/blocks.toml
 	for bench in $(BLOCK_BENCHES); do signoff sim build/blocks.toml $$bench --corner tt || exit 1; done
 
-# Efficiency at ss_cold with the ls_cmp trip of the mismatch sample that favours an early zero (DR4): sample 18
+# Efficiency at ss_cold and 2.8 V in with the ls_cmp trip of the mismatch sample that favours an early zero (DR4): sample 18
 # of the 20-sample cmp_ls run trips at -4.91 mV against -2.24 mV without mismatch, at tt
 DR4_OFFSET_MV := -2.66
 
@@ -107,7 +107,7 @@ build/dr4.toml: signoff/varirail.toml Makefile
 		-e 's|^command = .*|command = "python3 benches/efficiency.py --views extracted --ls-offset-mv $(DR4_OFFSET_MV)"|' >> $@
 
 dr4: rtl layout build/dr4.toml
-	signoff sim build/dr4.toml efficiency_dr4 --corner ss_cold --out build/signoff/dr4
+	signoff sim build/dr4.toml efficiency_dr4 --corner ss_cold --at vdd=2.8 --out build/signoff/dr4
 
 # Whole sign-off on every configuration
 signoff: rtl layout
