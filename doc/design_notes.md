@@ -514,6 +514,19 @@ about 35 pF, which ChgL then charged again from the input (ripple and efficiency
 outside CI). That damper is not in the circuit. The damper across the coil that replaced it is described
 under "The Idle damper".
 
+**With the damper the Idle stops are gone, and stops at pulse edges remain.** With the ring damped, the
+first 3.6 us of the ripple deck at tt run past the old stop at 3.43 us, the whole ripple run at tt finishes in
+its first attempt at 23.7 s of CPU per simulated us (31 to 75 before), and the track run at 0.8 V and ss_cold
+at 8.6 s per us (13.6 to 44.9 before), every one with no hs_cmp or ls_cmp edge in Idle after its first 100 ns
+(runs outside CI of this circuit). Some runs still stop. The schematic efficiency run at ss_cold stopped at
+37.98 us in the PGND to LX1 Schottky, at a ChgL to LtoC dead time, the psrr run at tt at 23.13 us in the LX1 to
+VIN Schottky, and the light-range downward step at ss_cold at 5.925 us, 12.17 us and 4.25 us in its three
+attempts at reltol 1e-3. The first of those is the end of a DisL: the coil current rose through -2.6 mA at
+1.15 mA/ns, hs_cmp was about to end the state, and the step before it was the full 2 ns. The others are
+dead-time edges, where 40 to 120 mA moves from a switch into a Schottky at its knee. These are the sites that
+"ngspice stopped some converter runs" above describes, and no cause in the circuit beyond them has been found.
+The runner carries such runs through its later attempts, and the attempts rows list them.
+
 **The block benches ran at their print step.** ngspice takes the print step as the maximum step when none is
 given, so the trip bench ran 4.3 us at 0.1 ns and took 41.6 s a run, 23 runs a CI. With a 0.5 ns maximum step
 it takes 8.9 s and the trip currents move by 0.04 mA (35.58 to 35.55 mA light, 117.93 to 117.89 mA heavy, tt,
