@@ -429,6 +429,17 @@ than 0.1 mV. The cmp_win delay is 25.8, 24.2 and 21.2 ns at tt, ss_cold and ff_h
 before). The window rows hold: LO at -9.66 mV and HI at 132.73 mV at tt, one-sigma offsets of 0.60 and 0.72 mV
 in 20 samples (window bench, tt).
 
+## The stale zero in a mismatch sample (DR4)
+
+`make dr4` runs the efficiency bench on the extracted core at ss_cold with the ls_cmp trip of the mismatch
+sample that favours an early zero. Sample 18 of the 20-sample cmp_ls run trips at -4.91 mV against -2.24 mV
+without mismatch (tt), so a series source at the ls_cmp input moves the trip by -2.66 mV. The circuit of this
+section's runs gives 70.96% at 2.8 V in, the input of the efficiency rows, with no stale exit in 58 pulses and
+a gate dead time of 1.54 to 1.85 ns. That run stopped on its time step at 17.56, 4.91 and 2.70 us in the
+Schottky clamps in its three attempts at reltol 1e-3 and finished in the fourth at reltol 1e-4 (41.8 s of
+CPU per simulated us). At the corner's own 2.5 V it gives 70.40% in its first attempt, also with no stale exit
+(runs outside CI, extracted).
+
 ## Crossings
 
 Each block's shortest bench and the track bench were run once, outside CI, at four crossings, from a
