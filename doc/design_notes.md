@@ -433,8 +433,8 @@ in 20 samples (window bench, tt).
 
 `make dr4` runs the efficiency bench on the extracted core at ss_cold with the ls_cmp trip of the mismatch
 sample that favours an early zero. Sample 18 of the 20-sample cmp_ls run trips at -4.91 mV against -2.24 mV
-without mismatch (tt), so a series source at the ls_cmp input moves the trip by -2.66 mV. The circuit of this
-section's runs gives 70.96% at 2.8 V in, the input of the efficiency rows, with no stale exit in 55 pulses and
+without mismatch (tt), so a series source at the ls_cmp input moves the trip by -2.66 mV. With the damper the
+bench gives 70.96% at 2.8 V in, the input of the efficiency rows, with no stale exit in 55 pulses and
 a gate dead time of 1.50 to 1.80 ns. That run stopped on its time step at 17.56, 4.91 and 2.70 us in the
 Schottky clamps in its three attempts at reltol 1e-3 and finished in the fourth at reltol 1e-4 (41.8 s of
 CPU per simulated us). At the corner's own 2.5 V it gives 70.40% in its first attempt, also with no stale exit
