@@ -403,8 +403,13 @@ first incoming gate turns on (efficiency bench, tt, extracted).
 
 HALF settles slowly after start-up, because the follower sources only subthreshold current near the edge of its
 band: the middle was 0.40 V at 1.7 us, 0.54 V at 3.4 us and 1.05 V at 41 us of the efficiency run (tt,
-extracted). The converter benches hold the damper switches in own rows. A split of the HALF capacitor between VMAX and VSS, which would
-start HALF near VMAX/2, has not been tried.
+extracted). At ss_cold the follower's NMOS is near its threshold, HALF stays near 0.63 V with VMAX at 2.77 V
+(light-range down-step, debug run outside CI), and the damper switches reach 3.00 to 3.04 V in the efficiency
+and ripple runs (CI run of 36e7858), within the kit's 3.3 V maximum but at the 3.0 V where its safe-operating-
+area check warns. signoff also notes that the lx_damper bench's operating point converged only through
+ngspice's transient fallback, which fits a HALF node held by two devices that are both off at rest. A split
+of the HALF capacitor between VMAX and VSS, which would start HALF near VMAX/2, and taps that keep the
+follower in conduction at ss_cold have not been tried.
 
 ## Input ripple rejection
 
