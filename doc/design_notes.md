@@ -489,7 +489,7 @@ reltol 5e-4 each moved the stop or stopped earlier. First-order Gear, a 0.1 aC c
 1e-4 passed every window tried, at 3.5, 4 and about 2 times the time points. A 1.9 ns maximum step passed
 the light run at ss_cold (466 s) but stopped the ripple window at tt. The converter benches therefore run
 through `benches/transient.py`, which reruns a deck that stopped on its time step, first at a 1.9 ns maximum
-step and then at reltol 1e-4, and prints the reruns and the CPU time of all attempts.
+step and then at reltol 1e-4, and prints its attempts and the CPU time of all of them.
 
 **Two ss_cold runs stop in every attempt.** In the clean-clone runs of the whole CI the runner carried the
 ripple runs at tt and ss_cold, the light run at ss_cold and the step run at tt through their stops, but the
