@@ -64,7 +64,6 @@ def link_cosims(root, folder):
         if os.path.lexists(link):
             os.remove(link)
         os.symlink(target, link)
-    return paths
 
 
 def wait(process, log_path):
@@ -140,7 +139,7 @@ def run(root, deck, header, netlist, folder, log_name="run.log", attempts=ATTEMP
         cpu += usage.ru_utime + usage.ru_stime
         if fault:
             raise TransientError(f"ngspice could not load the co-simulator of {deck} ({fault!r}, see {log_path})")
-        with open(os.path.join(folder, log_name), errors="replace") as handle:
+        with open(log_path, errors="replace") as handle:
             text = handle.read()
         stalled = STALL in text
         if os.waitstatus_to_exitcode(status) == 0 and not stalled and "simulation(s) aborted" not in text:
