@@ -103,7 +103,7 @@ def add_delays(module, name, delays):
         if rise == 0.0 and fall == 0.0:
             continue
         pattern = re.compile(rf"^(\s*)(\w+)(\s*)\((\s*{re.escape(pin)}\s*,)", re.M)
-        drivers = [match for match in pattern.finditer(module) 
+        drivers = [match for match in pattern.finditer(module)
                    if match.group(2) in PRIMITIVES or match.group(2).startswith(UDP_PREFIX)]
         if len(drivers) != 1:
             raise CellError(f"{name}: found {len(drivers)} drivers of output {pin}")
@@ -140,8 +140,9 @@ def main(argv=None):
     parser.add_argument("models", help="the kit's sg13g2_stdcell.v")
     parser.add_argument("output")
     parser.add_argument("--liberty", help=f"delay tables (default: ../lib/{LIBERTY_NAME} beside the models)")
-    parser.add_argument("--zero-delay", action="store_true", help="leave every cell without delay")
-    parser.add_argument("--unit-delay", type=float, default=None, metavar="NS",
+    timing = parser.add_mutually_exclusive_group()
+    timing.add_argument("--zero-delay", action="store_true", help="leave every cell without delay")
+    timing.add_argument("--unit-delay", type=float, default=None, metavar="NS",
                         help="give every timed output this one delay in place of the Liberty's")
     args = parser.parse_args(argv)
 
