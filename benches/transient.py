@@ -6,12 +6,19 @@ import subprocess
 import sys
 import time
 
-# Print-step scale, maximum step (ns) and reltol of each attempt. The first is the converter decks' own setting.
-# ngspice can stop with "timestep too small" at a comparator flip or a state change, at the same instant for a
-# 1.9 ns as for a 2 ns maximum step. A shorter print step changes the first step and with it every later time
-# point, which passes such a stop at the same cost. The last attempt takes the tenfold tighter reltol, which
-# passes where the others fail but costs about twice the time.
-ATTEMPTS = ((1.0, 2.0, 1e-3), (0.9, 2.0, 1e-3), (0.8, 2.0, 1e-3), (1.0, 2.0, 1e-4))
+# Maximum step (ns) and reltol of the first attempt, the converter decks' own setting, and of the
+# last resort. ngspice can stop with "timestep too small" at a comparator flip or a dead-time edge, and such a stop
+# is repeatable for one deck but moves with any change of the circuit or the step settings. A rerun therefore replays
+# the same deck, which reaches the stop along the same time points, and pauses 20 ns before it to take the tenfold
+# tighter reltol up to 200 ns after it. Up to three such windows are taken; a stop inside a window, or a fourth stop,
+# leaves the whole run at the tighter reltol, which costs about twice the time.
+FIRST = (2.0, 1e-3)
+LAST = (2.0, 1e-4)
+TIGHT_RELTOL = 1e-4
+WINDOW_BEFORE_S = 20e-9
+WINDOW_AFTER_S = 200e-9
+MAX_WINDOWS = 3
+END_TIME = re.compile(r"^time\[length\(time\)-1\] = (\S+)", flags=re.M)
 STALL = "Timestep too small"
 
 # ngspice lowercases the netlist, the co-simulator path of d_cosim included, so the deck names a lowercase link in
@@ -92,8 +99,8 @@ def header_params(header):
         return [line.rstrip("\n") for line in handle if re.match(r"\s*\.param\s", line, flags=re.I)]
 
 
-def deck_text(root, deck, header, netlist, max_step_ns, reltol, top=None, print_scale=1.0):
-    """A converter deck made to run on its own: header, netlist, board, and the attempt's step settings."""
+def deck_text(root, deck, header, netlist, max_step_ns, reltol, top=None, windows=()):
+    """A converter deck made to run on its own: header, netlist, board, the attempt's step settings and windows."""
     with open(deck) as handle:
         lines = handle.read().split("\n")
     body = []
@@ -105,8 +112,8 @@ def deck_text(root, deck, header, netlist, max_step_ns, reltol, top=None, print_
             fields = line.split()
             if len(fields) != 5:
                 raise TransientError(f"{deck}: the tran line must give step, stop, start and maximum step")
-            print_step = fields[1] if print_scale == 1.0 else f"{spice_number(fields[1]) * print_scale:.6g}"
-            body.append(" ".join([fields[0], print_step] + fields[2:4] + [f"{max_step_ns}n"]))
+            command = " ".join(fields[:4] + [f"{max_step_ns}n"])
+            body.extend(windowed(command, spice_number(fields[2]), reltol, windows))
             tran += 1
         elif re.match(r"\s*\.end\s*$", line, flags=re.I):
             continue
@@ -122,16 +129,57 @@ def deck_text(root, deck, header, netlist, max_step_ns, reltol, top=None, print_
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{text}\n{params}\n.end\n"
 
 
-def run(root, deck, header, netlist, folder, log_name="run.log", attempts=ATTEMPTS, top=None):
+def windowed(command, stop_s, reltol, windows):
+    """Control lines that run command and pause at each window to take the tighter reltol inside it."""
+    if not windows:
+        return [command]
+    lines = []
+    for number, (start, end) in enumerate(windows):
+        if not 0.0 < start < end <= stop_s:
+            raise TransientError(f"the window {start:g} to {end:g} s does not lie inside the run of {stop_s:g} s")
+        if number and start <= windows[number - 1][1]:
+            raise TransientError("the windows must be in order and apart")
+        lines.append(f"stop when time > {start:.9g}")
+        lines.append(command if number == 0 else "resume")
+        lines += ["delete all", f"option reltol={TIGHT_RELTOL:g}"]
+        if end < stop_s:
+            lines += [f"stop when time > {end:.9g}", "resume", "delete all", f"option reltol={reltol:g}"]
+    if windows[-1][1] < stop_s:
+        lines.append("resume")
+    lines.append("print time[length(time)-1]")
+    return lines
+
+
+def add_window(windows, stall_s, stop_s):
+    """The windows with one more around a stop at stall_s, merged with any it overlaps."""
+    start = max(stall_s - WINDOW_BEFORE_S, WINDOW_BEFORE_S)
+    end = min(stall_s + WINDOW_AFTER_S, stop_s)
+    merged = []
+    for window in sorted(list(windows) + [(start, end)]):
+        if merged and window[0] <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], window[1]))
+        else:
+            merged.append(window)
+    return merged
+
+
+def run(root, deck, header, netlist, folder, log_name="run.log", top=None, max_attempts=None):
     """Run a deck in folder until one attempt finishes. Returns (attempts used, CPU seconds of every attempt)."""
     cpu = 0.0
     link_cosims(root, folder)
-    for number, (print_scale, max_step_ns, reltol) in enumerate(attempts, start=1):
+    stop_s = run_length(deck)
+    settings, windows = FIRST, []
+    number = 0
+    while True:
+        number += 1
+        max_step_ns, reltol = settings
         path = os.path.join(folder, "run.sp")
         with open(path, "w") as handle:
-            handle.write(deck_text(root, deck, header, netlist, max_step_ns, reltol, top, print_scale))
-        print(f"transient.py: {os.path.basename(deck)} attempt {number}, print step x{print_scale:g}, "
-              f"{max_step_ns} ns maximum step, reltol {reltol:g}", file=sys.stderr)
+            handle.write(deck_text(root, deck, header, netlist, max_step_ns, reltol, top, windows))
+        shown = ", ".join(f"{start * 1e6:.4f} to {end * 1e6:.4f} us" for start, end in windows)
+        print(f"transient.py: {os.path.basename(deck)} attempt {number}, {max_step_ns} ns maximum step, "
+              f"reltol {reltol:g}"
+              + (f", reltol {TIGHT_RELTOL:g} from {shown}" if windows else ""), file=sys.stderr)
         log_path = os.path.join(folder, log_name)
         with open(log_path, "w") as log:
             process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -143,13 +191,41 @@ def run(root, deck, header, netlist, folder, log_name="run.log", attempts=ATTEMP
             text = handle.read()
         stalled = STALL in text
         if os.waitstatus_to_exitcode(status) == 0 and not stalled and "simulation(s) aborted" not in text:
+            if windows:
+                check_end(text, stop_s, log_path)
             return number, cpu
         if not stalled:
             raise TransientError(f"ngspice failed on {deck} (see {os.path.join(folder, log_name)})")
         kept = keep_log(folder, log_name, number)
-        print(f"transient.py: attempt {number} stopped on its time step at {stall_time(text)} s; its log is {kept}",
+        stall = stall_time(text)
+        print(f"transient.py: attempt {number} stopped on its time step at {stall} s; its log is {kept}",
               file=sys.stderr)
-    raise TransientError(f"every attempt on {deck} stopped on its time step (logs {log_name}.attempt*)")
+        if settings == LAST or number == max_attempts:
+            raise TransientError(f"every attempt on {deck} stopped on its time step (logs {log_name}.attempt*)")
+        stall_s = spice_number(stall)
+        if len(windows) == MAX_WINDOWS or any(start <= stall_s <= end for start, end in windows):
+            settings, windows = LAST, []
+        else:
+            windows = add_window(windows, stall_s, stop_s)
+
+
+def run_length(deck):
+    """The stop time of the deck's tran line."""
+    with open(deck) as handle:
+        for line in handle:
+            if re.match(r"\s*tran\s", line) and len(line.split()) == 5:
+                return spice_number(line.split()[2])
+    raise TransientError(f"{deck}: the tran line must give step, stop, start and maximum step")
+
+
+def check_end(text, stop_s, log_path):
+    """A run paused at its windows must still reach its stop time."""
+    ends = END_TIME.findall(text)
+    if not ends:
+        raise TransientError(f"the windowed run does not print its last time point (see {log_path})")
+    reached = spice_number(ends[-1])
+    if reached < stop_s * (1.0 - 1e-6):
+        raise TransientError(f"the windowed run ended at {reached:g} s, before {stop_s:g} s (see {log_path})")
 
 
 def spice_number(text):

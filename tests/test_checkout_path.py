@@ -67,7 +67,7 @@ def test_the_machine_leaves_idle_in_a_checkout_with_capitals(tmp_path, monkeypat
     deck = os.path.join(root, "tests", "cases", "checkout_deck.sp")
 
     print("running 2.8 us of the light range at tt on the schematic")
-    attempts, cpu = transient.run(root, deck, header, netlist, str(folder), attempts=transient.ATTEMPTS[:1])
+    attempts, cpu = transient.run(root, deck, header, netlist, str(folder), max_attempts=1)
     print(f"finished in {attempts} attempt, {cpu:.0f} s of CPU")
     waves = measure.read_raw(str(folder / "wave.raw"))
     time = waves["time"]

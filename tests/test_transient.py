@@ -84,21 +84,75 @@ def run_with(run_folder, script):
     return transient.run(ROOT, deck, header, "/cells.spice", str(folder))
 
 
-def test_a_time_step_stop_is_run_again(run_folder):
+END = 'echo "time[length(time)-1] = 1.000000e-05"'
+
+
+def test_a_time_step_stop_is_run_again_with_a_window_around_it(run_folder):
     folder = run_folder[2]
     # stop on the first call only, as ngspice does when it exits normally after an aborted tran
-    attempts, cpu = run_with(run_folder, 'if [ -f first ]; then echo done; else touch first; '
+    attempts, cpu = run_with(run_folder, f'if [ -f first ]; then echo done; {END}; else touch first; '
                                          'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06, timestep = 2.5e-21"; fi\n')
     assert attempts == 2
     assert cpu >= 0.0
-    assert "tran 9e-10 10u 0 2.0n" in open(folder / "run.sp").read()
+    deck = open(folder / "run.sp").read().split("\n")
+    assert ".options method=gear reltol=0.001 " in "\n".join(deck)
+    start = deck.index("stop when time > 9.8e-07")
+    assert deck[start:start + 10] == [
+        "stop when time > 9.8e-07", "tran 1n 10u 0 2.0n", "delete all", "option reltol=0.0001",
+        "stop when time > 1.2e-06", "resume", "delete all", "option reltol=0.001", "resume",
+        "print time[length(time)-1]"]
     assert "Timestep too small" in open(folder / "run.log.attempt1").read()
-    assert open(folder / "run.log").read() == "done\n"
+    assert open(folder / "run.log").read().startswith("done\n")
+
+
+def test_a_windowed_run_that_ends_early_fails(run_folder):
+    with pytest.raises(transient.TransientError, match="before"):
+        run_with(run_folder, 'if [ -f first ]; then echo "time[length(time)-1] = 1.2e-06"; else touch first; '
+                             'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06"; fi\n')
+
+
+def test_a_windowed_run_without_its_end_time_fails(run_folder):
+    with pytest.raises(transient.TransientError, match="last time point"):
+        run_with(run_folder, 'if [ -f first ]; then echo done; else touch first; '
+                             'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06"; fi\n')
+
+
+def test_a_stop_inside_its_window_takes_the_whole_run_tighter(run_folder):
+    folder = run_folder[2]
+    attempts, _ = run_with(run_folder, 'if [ -f second ]; then echo done; elif [ -f first ]; then touch second; '
+                                       'echo "doAnalyses: TRAN:  Timestep too small; time = 1.1e-06"; '
+                                       'else touch first; echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06"; fi\n')
+    assert attempts == 3
+    deck = open(folder / "run.sp").read()
+    assert ".options method=gear reltol=0.0001 " in deck
+    assert "stop when" not in deck and "tran 1n 10u 0 2.0n" in deck.split("\n")
+
+
+def test_a_fourth_stop_takes_the_whole_run_tighter(run_folder):
+    folder = run_folder[2]
+    script = ('n=$(cat count 2>/dev/null || echo 0); n=$((n+1)); echo $n > count; '
+              'if [ $n -le 4 ]; then echo "doAnalyses: TRAN:  Timestep too small; time = ${n}e-06"; '
+              'else echo done; fi\n')
+    attempts, _ = run_with(run_folder, script)
+    assert attempts == 5
+    assert "stop when" not in open(folder / "run.sp").read()
+    attempt4 = open(folder / "run.log.attempt4").read()
+    assert "4e-06" in attempt4
 
 
 def test_stops_in_every_attempt_fail(run_folder):
-    with pytest.raises(transient.TransientError):
+    with pytest.raises(transient.TransientError, match="every attempt"):
         run_with(run_folder, 'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06"\n')
+    assert os.path.exists(run_folder[2] / "run.log.attempt3")
+
+
+def test_a_run_held_to_one_attempt_fails_on_its_stop(run_folder):
+    deck, header, folder, tools, monkeypatch = run_folder
+    fake_ngspice(tools, 'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06"\n')
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(transient.TransientError, match="every attempt"):
+        transient.run(ROOT, deck, header, "/cells.spice", str(folder), max_attempts=1)
+    assert not os.path.exists(folder / "run.log.attempt2")
 
 
 def test_another_ngspice_failure_is_not_run_again(run_folder):
@@ -112,6 +166,27 @@ def test_a_stop_without_its_time_fails(run_folder):
         run_with(run_folder, 'echo "Timestep too small"\n')
 
 
+def test_windows_merge_and_stay_inside_the_run():
+    assert transient.add_window([], 1e-6, 10e-6) == [(pytest.approx(0.98e-6), pytest.approx(1.2e-6))]
+    merged = transient.add_window([(0.98e-6, 1.2e-6)], 1.21e-6, 10e-6)
+    assert merged == [(pytest.approx(0.98e-6), pytest.approx(1.41e-6))]
+    apart = transient.add_window([(4.98e-6, 5.2e-6)], 1e-6, 10e-6)
+    assert [start for start, _ in apart] == [pytest.approx(0.98e-6), pytest.approx(4.98e-6)]
+    assert transient.add_window([], 9.9e-6, 10e-6)[0][1] == pytest.approx(10e-6)
+    assert transient.add_window([], 5e-9, 10e-6)[0][0] == pytest.approx(20e-9)
+
+
+def test_a_window_at_the_end_runs_to_the_end_at_the_tighter_reltol():
+    lines = transient.windowed("tran 1n 10u 0 2n", 10e-6, 1e-3, [(9.7e-6, 10e-6)])
+    assert lines == ["stop when time > 9.7e-06", "tran 1n 10u 0 2n", "delete all", "option reltol=0.0001",
+                     "print time[length(time)-1]"]
+    assert transient.windowed("tran 1n 10u 0 2n", 10e-6, 1e-3, []) == ["tran 1n 10u 0 2n"]
+    with pytest.raises(transient.TransientError):
+        transient.windowed("tran 1n 10u 0 2n", 10e-6, 1e-3, [(2e-6, 3e-6), (2.5e-6, 4e-6)])
+    with pytest.raises(transient.TransientError):
+        transient.windowed("tran 1n 10u 0 2n", 10e-6, 1e-3, [(9e-6, 11e-6)])
+
+
 def test_deck_takes_another_top_where_given(tmp_path):
     deck = write(tmp_path / "deck.sp", DECK)
     header = write(tmp_path / "header.spice", ".param vdd=2.5\n")
@@ -120,11 +195,7 @@ def test_deck_takes_another_top_where_given(tmp_path):
     assert f".include {ROOT}/spice/varirail.sp" not in text
 
 
-def test_print_step_scales_with_its_suffix(tmp_path):
-    deck = write(tmp_path / "deck.sp", DECK)
-    header = write(tmp_path / "header.spice", ".param vdd=2.5\n")
-    text = transient.deck_text(ROOT, deck, header, "/cells.spice", 2.0, 1e-3, print_scale=0.8)
-    assert "tran 8e-10 10u 0 2.0n" in text.split("\n")
+def test_spice_numbers_take_their_suffix():
     assert transient.spice_number("2.5u") == pytest.approx(2.5e-6)
     assert transient.spice_number("1e-9") == pytest.approx(1e-9)
     with pytest.raises(transient.TransientError):

@@ -509,7 +509,7 @@ at every corner in their first attempt (efficiency at ss_cold 72.17% extracted a
 ss_cold 12.33 us).
 
 **A shorter print step passes some stops, not all.** A stop came at the same instant with a 1.9 ns as with a
-2 ns maximum step, because the maximum step binds only in quiet stretches. The runner now tries the print step
+2 ns maximum step, because the maximum step binds only in quiet stretches. The runner then tried the print step
 at 0.9 and 0.8 times its value before reltol 1e-4, which changes the first step and so every later time point
 at no extra cost. In the CI run of 1304173 the second attempt carried the light runs at tt and ff_hot and the
 track run at ss_cold and 3.3 V through their stops, but the ripple run at tt stopped at 3.428, 3.443 and
@@ -542,6 +542,22 @@ attempts at reltol 1e-3. The first of those is the end of a DisL: the coil curre
 dead-time edges, where 40 to 120 mA moves from a switch into a Schottky at its knee. These are the sites that
 "ngspice stopped some converter runs" above describes, and no cause in the circuit beyond them has been found.
 The runner carries such runs through its later attempts, and the attempts rows list them.
+
+**A rerun now replays the deck and tightens reltol only around its stop.** A stop is repeatable for one deck and
+corner, and the same deck reaches it along the same time points (the first 5.92 us of the light-range down-step
+at ss_cold gave the same time points to the last digit in two runs). The light-range down-step at ss_cold stops
+at 5.925 us with "cause unrecorded": the coil current rises through -1 mA at the end of a DisL, hs_cmp is about
+to end the state, and after a full 2 ns step Newton failed at every shorter step down to 2.5e-21 s. Newton that
+fails at a vanishing step, where every capacitor holds its node, points at nodes without capacitance, and the
+kit's Schottky model has them: its parasitic PNP carries 408 Ohm of base and 420 kOhm of collector resistance
+with no junction capacitance. Whether those nodes cause the stop was not tested, since the kit's device cannot
+be changed in the design, and the stop is chaotic. Each of four
+unrelated changes (KLU, itl4 10 instead of 400, a 10 ps delay of the comparator bridges, gmin 1e-12) carried the
+same deck past that instant (debug runs outside CI, ss_cold, extracted core). The runner therefore replays the
+stopped deck, pauses 20 ns before the stop with `stop when time`, takes reltol 1e-4 up to 200 ns after it, and
+goes back to 1e-3. Up to three such windows are taken. A stop inside a window, or a fourth stop, leaves the
+whole run at reltol 1e-4 as before. A rerun now costs the replay up to the stop instead of three more attempts
+and a run at twice the time points.
 
 **The block benches ran at their print step.** ngspice takes the print step as the maximum step when none is
 given, so the trip bench ran 4.3 us at 0.1 ns and took 41.6 s a run, 23 runs a CI. With a 0.5 ns maximum step
