@@ -9,13 +9,13 @@ import time
 # Maximum step (ns) and reltol of the first attempt, the converter decks' own setting, and of the
 # last resort. ngspice can stop with "timestep too small" at a comparator flip or a dead-time edge, and such a stop
 # is repeatable for one deck but moves with any change of the circuit or the step settings. A rerun therefore replays
-# the same deck, which reaches the stop along the same time points, and pauses 20 ns before it to take the tenfold
+# the same deck, which reaches the stop along the same time points, and pauses 100 ns before it to take the tenfold
 # tighter reltol up to 200 ns after it. Up to three such windows are taken; a stop inside a window, or a fourth stop,
 # leaves the whole run at the tighter reltol, which costs about twice the time.
 FIRST = (2.0, 1e-3)
 LAST = (2.0, 1e-4)
 TIGHT_RELTOL = 1e-4
-WINDOW_BEFORE_S = 20e-9
+WINDOW_BEFORE_S = 100e-9
 WINDOW_AFTER_S = 200e-9
 MAX_WINDOWS = 3
 END_TIME = re.compile(r"^time\[length\(time\)-1\] = (\S+)", flags=re.M)
@@ -152,7 +152,7 @@ def windowed(command, stop_s, reltol, windows):
 
 def add_window(windows, stall_s, stop_s):
     """The windows with one more around a stop at stall_s, merged with any it overlaps."""
-    start = max(stall_s - WINDOW_BEFORE_S, WINDOW_BEFORE_S)
+    start = max(stall_s - WINDOW_BEFORE_S, stall_s / 2)
     end = min(stall_s + WINDOW_AFTER_S, stop_s)
     merged = []
     for window in sorted(list(windows) + [(start, end)]):

@@ -96,9 +96,9 @@ def test_a_time_step_stop_is_run_again_with_a_window_around_it(run_folder):
     assert cpu >= 0.0
     deck = open(folder / "run.sp").read().split("\n")
     assert ".options method=gear reltol=0.001 " in "\n".join(deck)
-    start = deck.index("stop when time > 9.8e-07")
+    start = deck.index("stop when time > 9e-07")
     assert deck[start:start + 10] == [
-        "stop when time > 9.8e-07", "tran 1n 10u 0 2.0n", "delete all", "option reltol=0.0001",
+        "stop when time > 9e-07", "tran 1n 10u 0 2.0n", "delete all", "option reltol=0.0001",
         "stop when time > 1.2e-06", "resume", "delete all", "option reltol=0.001", "resume",
         "print time[length(time)-1]"]
     assert "Timestep too small" in open(folder / "run.log.attempt1").read()
@@ -167,13 +167,13 @@ def test_a_stop_without_its_time_fails(run_folder):
 
 
 def test_windows_merge_and_stay_inside_the_run():
-    assert transient.add_window([], 1e-6, 10e-6) == [(pytest.approx(0.98e-6), pytest.approx(1.2e-6))]
-    merged = transient.add_window([(0.98e-6, 1.2e-6)], 1.21e-6, 10e-6)
-    assert merged == [(pytest.approx(0.98e-6), pytest.approx(1.41e-6))]
-    apart = transient.add_window([(4.98e-6, 5.2e-6)], 1e-6, 10e-6)
-    assert [start for start, _ in apart] == [pytest.approx(0.98e-6), pytest.approx(4.98e-6)]
+    assert transient.add_window([], 1e-6, 10e-6) == [(pytest.approx(0.9e-6), pytest.approx(1.2e-6))]
+    merged = transient.add_window([(0.9e-6, 1.2e-6)], 1.25e-6, 10e-6)
+    assert merged == [(pytest.approx(0.9e-6), pytest.approx(1.45e-6))]
+    apart = transient.add_window([(4.9e-6, 5.2e-6)], 1e-6, 10e-6)
+    assert [start for start, _ in apart] == [pytest.approx(0.9e-6), pytest.approx(4.9e-6)]
     assert transient.add_window([], 9.9e-6, 10e-6)[0][1] == pytest.approx(10e-6)
-    assert transient.add_window([], 5e-9, 10e-6)[0][0] == pytest.approx(20e-9)
+    assert transient.add_window([], 50e-9, 10e-6)[0][0] == pytest.approx(25e-9)
 
 
 def test_a_window_at_the_end_runs_to_the_end_at_the_tighter_reltol():

@@ -554,10 +554,15 @@ with no junction capacitance. Whether those nodes cause the stop was not tested,
 be changed in the design, and the stop is chaotic. Each of four
 unrelated changes (KLU, itl4 10 instead of 400, a 10 ps delay of the comparator bridges, gmin 1e-12) carried the
 same deck past that instant (debug runs outside CI, ss_cold, extracted core). The runner therefore replays the
-stopped deck, pauses 20 ns before the stop with `stop when time`, takes reltol 1e-4 up to 200 ns after it, and
+stopped deck, pauses 100 ns before the stop with `stop when time`, takes reltol 1e-4 up to 200 ns after it, and
 goes back to 1e-3. Up to three such windows are taken. A stop inside a window, or a fourth stop, leaves the
 whole run at reltol 1e-4 as before. A rerun now costs the replay up to the stop instead of three more attempts
-and a run at twice the time points.
+and a run at twice the time points. In the clean-clone CI run of 48c09ea, with windows from 20 ns before the
+stop, seven runs went to a second attempt and the light-range down-step and the light run at ss_cold to a third,
+and CI took 48 minutes against 81. The light run at ss_cold stopped again inside its window, at 4.38998 us against
+4.39001 us, and ran its third attempt at reltol 1e-4 throughout (75 s of CPU per simulated us). With the window
+from 100 ns before the stop it passed that instant, stopped at 4.743 us, and finished in its third attempt at
+48 s per us (run outside CI, ss_cold).
 
 **The block benches ran at their print step.** ngspice takes the print step as the maximum step when none is
 given, so the trip bench ran 4.3 us at 0.1 ns and took 41.6 s a run, 23 runs a CI. With a 0.5 ns maximum step
