@@ -146,9 +146,9 @@ yet and stands in ``signoff/pending``.
        R3.1 repair that ended the chatter of the light range, and every signoff configuration run side by
        side.
      - Every converter bench is a command (benches/converter.py, benches/efficiency.py) that prints
-       cpu_s_per_us and its reruns, and the block benches have a maximum step. A clean-clone CI takes 44 to 54
-       minutes, not the 30 of the target, because the transients that ngspice stops on their time step are
-       run again (see the design notes); open.
+       cpu_s_per_us and its attempts, and the block benches have a maximum step. A run that ngspice stops on
+       its time step is replayed with reltol 1e-4 around the stop. The clean-clone CI run of 5b668b4 took 52
+       minutes, not the 30 of the target (see the design notes); open as ci_time.
    * - DR10
      - LX2 had no clamp to ground, so the reverse current of CtoL pulled it near -2 V.
      - Destructive

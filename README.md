@@ -34,10 +34,9 @@ converter benches simulate; the efficiency bench also runs the schematic of the 
 
 ## Results
 
-Every figure below is from one `bash .ci/run` of commit 36e7858 on a clean clone in a folder whose name holds
-capitals, with an empty HOME (81 minutes on 8 cores, exit 0), from `signoff run signoff/varirail.toml`. A
-`make dr4` run shared the machine for its first 30 minutes. The commits after it change documents, the order of
-the rows in varirail.toml and the DR4 target. The drawn core (power_stage, vmax_sel, drivers, level shifters)
+Every figure below is from one `bash .ci/run` of commit 5b668b4 on a clean clone in a folder whose name holds
+capitals, with an empty HOME (52 minutes on 8 cores, exit 0), from `signoff run signoff/varirail.toml`. The
+commits after it change documents and the pending list only. The drawn core (power_stage, vmax_sel, drivers, level shifters)
 is its Magic extraction with the fingers merged ("extracted"). Every other block, lx_damper included, is its
 schematic, with the state machine in d_cosim. The efficiency bench also runs the schematic of the drawn blocks
 beside it ("schematic"). signoff/pending lists every row that is not met, with its reason, and the run ends in
@@ -53,33 +52,34 @@ SIGNOFF OPEN with 79 of 104 items passing. Every drawn block's own configuration
 | idle_current | light and heavy | 300 uA | 223.9, 250.8 | | |
 | track_tt, track | error at 0.8 and 3.3 V, 10 mA | 80 mV | 37.9, 23.7 | 36.3, 25.2 | 38.8, 24.8 |
 | bias_startup | 1 and 100 us ramps | 5 us | 0.81, 0 | 1.04, 0 | 0.71, 0 |
-| psrr_transistor | 200 kHz on the output below 50 mV on a 2.8 V input, 1.2 V, 20 mA | 20 dB | 38.7 | 36.0 | 39.8 |
+| psrr_transistor | 200 kHz on the output below 50 mV on a 2.8 V input, 1.2 V, 20 mA | 20 dB | 38.2 | 35.4 | 39.8 |
 | window_pickup_lo, window_pickup_hi | ripple across LO and HI, share of VIN | 0.5 % | 0.070, 0.068 | 0.112, 0.108 | 0.043, 0.042 |
 | ring_light, ring_efficiency | LX1 minus LX2 after 100 ns of Idle, 1 mA light and efficiency run | 50 mVpp | 0.87, 1.65 | 0.74, 0.18 | 1.90, 1.18 |
 | idle_edges_* | hs_cmp and ls_cmp edges in Idle after 100 ns | 0 | 0 | 0 | 0 |
-| damper_vds_* | worst damper switch in the efficiency, ripple, step and ring runs | 3.3 V | 2.76 | 3.04 | 2.46 |
+| damper_vds_* | worst damper switch in the efficiency, ripple, step and ring runs | 3.3 V | 2.76 | 3.06 | 2.46 |
 | trip_heavy, trip_light | trip current at the hs_cmp output | 102 to 138, 34 to 46 mA | 118.3, 40.1 | 118.0, 40.6 | 116.2, 39.1 |
 | downstep_settle | 3.0 to 1.2 V at 2.8 V in, 10 mA | 20 us | 21.53 | 21.87 | 21.69 |
 | downstep_disl_end | current left at the end of DisL | 6 mA | 0.62 | 5.08 | 5.59 |
-| downstep_light_settle | 3.3 to 0.8 V at 2.5 V in, 5 mA, light | 19 us | 15.23 | 14.43 | 13.97 |
+| downstep_light_settle | 3.3 to 0.8 V at 2.5 V in, 5 mA, light | 19 us | 15.23 | 14.48 | 13.97 |
 | light_mean | 1.2 V, 10 mA, light, 2.8 V in | 80 mV | 9.9 | 9.8 | 10.6 |
 | dead_delay, blank_delay | delay lines after a 1 ns gap | 1.2 to 1.8, 8 to 15 ns | 1.42, 11.82 | 1.71, 14.68 | 1.31, 9.94 |
 | hs_zero_early | DisL zero of hs_cmp | -10 to -4 mV | -6.16 | -5.33 | -7.44 |
 | window_lo, window_hi | LO and HI against 1.2 V | -20 to 0, 90 to 180 mV | -9.7, 132.7 | -9.3, 132.6 | -10.4, 133.0 |
 | vds_efficiency, vds_step | worst drain-source voltage of M1 to M5 and the damper | 3.3 V | 3.31, 3.46 | 3.36, 3.52 | 3.24, 3.37 |
-| vds_ripple, vds_track, vds_light | the same | 3.3 V | 3.23, 3.31, 3.06 | 3.40, 3.07, 3.21 | 3.20, 3.43, 3.03 |
+| vds_ripple, vds_track, vds_light | the same | 3.3 V | 3.23, 3.31, 3.06 | 3.42, 3.07, 3.21 | 3.20, 3.43, 3.03 |
 | lx_beyond_track | LX beyond the rails at 3.3 V out | 0.6 V | 0.49 | 0.55 | 0.41 |
 | clamp_m3_vds | M3 with 140 mA through the clamp, 3.0 V in | 3.3 V | 3.55 | 3.60 | 3.50 |
-| attempts_* | transient attempts, worst converter run | 1 | 2 (psrr) | 4 (ripple, downstep_light) | 1 |
+| attempts_* | transient attempts, worst converter run | 1 | 2 (psrr) | 3 (light, downstep_light) | 1 |
 
 The damper figures of the lx_damper bench are 30 to 102 ohm for both switches in series from 0.4 to 2.9 V
 common mode, 2.14 to 2.30 V on the worst device with 4 V across the block in either polarity, and 0.14 to
-0.23 uA of leakage over the corners. CPU seconds per simulated us, all attempts of a run included, were 15 to
-16 (efficiency, extracted), 15 to 30 (efficiency, schematic), 21 to 23 (step), 22.6 at tt and ff_hot and 61 at
-ss_cold (ripple), 7 to 18 (track), 11 to 12 (downstep), 33 to 45 (light), 6 to 12 (ring), 13 to 27 (psrr) and
-51 to 57 at tt and ff_hot and 124 at ss_cold (downstep_light). At ss_cold the ripple and light-range down-step
-runs went to their fourth attempt at reltol 1e-4, and the schematic efficiency, light, ring and psrr runs to
-their second; the psrr run at tt took two. The mismatch rows (20 samples at tt) give one-sigma offsets of
+0.23 uA of leakage over the corners. CPU seconds per simulated us, all attempts of a run included, were 18 to
+20 (efficiency, extracted), 18 to 37 (efficiency, schematic), 27 to 28 (step), 27 to 28 at tt and ff_hot and 46
+at ss_cold (ripple), 9 to 24 (track), 12 to 13 (downstep), 34 to 39 at tt and ff_hot and 56 at ss_cold (light),
+6 to 12 (ring), 15 to 32 (psrr) and 55 to 63 at tt and ff_hot and 71 at ss_cold (downstep_light). A run that
+ngspice stops on its time step is replayed with a tighter reltol around the stop (doc/design_notes.md, "Run
+time"). At ss_cold the light and light-range down-step runs took three attempts, and the schematic efficiency,
+ripple, ring and psrr runs two; the psrr run at tt took two. The mismatch rows (20 samples at tt) give one-sigma offsets of
 1.07 mV (hs_cmp, budget 1.5), 1.48 mV (ls_cmp, 1.5), 0.60 and 0.72 mV (LO and HI, 1.0), and trip currents of
 112.5 to 125.1 mA (heavy) and 37.2 to 43.0 mA (light). `make dr4` gives 70.96% at ss_cold and 2.8 V in on the
 extracted core with the ls_cmp trip of the mismatch sample that favours an early zero, with no stale exit

@@ -562,7 +562,10 @@ stop, seven runs went to a second attempt and the light-range down-step and the 
 and CI took 48 minutes against 81. The light run at ss_cold stopped again inside its window, at 4.38998 us against
 4.39001 us, and ran its third attempt at reltol 1e-4 throughout (75 s of CPU per simulated us). With the window
 from 100 ns before the stop it passed that instant, stopped at 4.743 us, and finished in its third attempt at
-48 s per us (run outside CI, ss_cold).
+48 s per us (run outside CI, ss_cold). The clean-clone CI run of 5b668b4, with the 100 ns windows, took 52
+minutes. There the light-range down-step at ss_cold stopped at 5.925 us and then at 8.96 us and finished in its
+third attempt, and every run took more CPU per simulated us than in the run of 48c09ea (19 against 15 s for the
+extracted efficiency run at tt), so the two CI times do not compare the windows alone.
 
 **The block benches ran at their print step.** ngspice takes the print step as the maximum step when none is
 given, so the trip bench ran 4.3 us at 0.1 ns and took 41.6 s a run, 23 runs a CI. With a 0.5 ns maximum step
