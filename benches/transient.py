@@ -6,20 +6,20 @@ import subprocess
 import sys
 import time
 
-# Maximum step (ns) and reltol of the first attempt, the converter decks' own setting, and of the
-# last resort. ngspice can stop with "timestep too small" at a comparator flip or a dead-time edge, and such a stop
+# Maximum step (ns) and reltol of the converter decks, and the tighter reltol of a rerun. ngspice can stop with "timestep too small" at a comparator flip or a dead-time edge, and such a stop
 # is repeatable for one deck but moves with any change of the circuit or the step settings. A rerun therefore replays
 # the same deck, which reaches the stop along the same time points, and pauses 100 ns before it to take the tenfold
 # tighter reltol up to 200 ns after it. Up to three such windows are taken; a stop inside a window, or a fourth stop,
 # leaves the whole run at the tighter reltol, which costs about twice the time.
-FIRST = (2.0, 1e-3)
-LAST = (2.0, 1e-4)
+MAX_STEP_NS = 2.0
+RELTOL = 1e-3
 TIGHT_RELTOL = 1e-4
 WINDOW_BEFORE_S = 100e-9
 WINDOW_AFTER_S = 200e-9
 MAX_WINDOWS = 3
 END_TIME = re.compile(r"^time\[length\(time\)-1\] = (\S+)", flags=re.M)
 STALL = "Timestep too small"
+TRAN = re.compile(r"\s*tran\s")
 
 # ngspice lowercases the netlist, the co-simulator path of d_cosim included, so the deck names a lowercase link in
 # its run folder. A co-simulator that still cannot load leaves the machine without ports, and ngspice can then
@@ -103,24 +103,18 @@ def deck_text(root, deck, header, netlist, max_step_ns, reltol, top=None, window
     """A converter deck made to run on its own: header, netlist, board, the attempt's step settings and windows."""
     with open(deck) as handle:
         lines = handle.read().split("\n")
+    fields = tran_fields(deck, lines)
+    command = " ".join(fields[:4] + [f"{max_step_ns}n"])
     body = []
-    tran = 0
     for line in lines[1:]:
         if re.match(r"\s*\.include\s+benches/board\.inc\s*$", line, flags=re.I):
             body.append(board(root, top))
-        elif re.match(r"\s*tran\s", line):
-            fields = line.split()
-            if len(fields) != 5:
-                raise TransientError(f"{deck}: the tran line must give step, stop, start and maximum step")
-            command = " ".join(fields[:4] + [f"{max_step_ns}n"])
+        elif TRAN.match(line):
             body.extend(windowed(command, spice_number(fields[2]), reltol, windows))
-            tran += 1
         elif re.match(r"\s*\.end\s*$", line, flags=re.I):
             continue
         else:
             body.append(line)
-    if tran != 1:
-        raise TransientError(f"{deck}: expected one tran line, found {tran}")
     text = "\n".join(body)
     if ".options method=gear reltol=1e-3 " not in text:
         raise TransientError(f"{deck}: the board options line is missing")
@@ -167,17 +161,17 @@ def run(root, deck, header, netlist, folder, log_name="run.log", top=None, max_a
     """Run a deck in folder until one attempt finishes. Returns (attempts used, CPU seconds of every attempt)."""
     cpu = 0.0
     link_cosims(root, folder)
-    stop_s = run_length(deck)
-    settings, windows = FIRST, []
+    with open(deck) as handle:
+        stop_s = spice_number(tran_fields(deck, handle.read().split("\n"))[2])
+    reltol, windows = RELTOL, []
     number = 0
     while True:
         number += 1
-        max_step_ns, reltol = settings
         path = os.path.join(folder, "run.sp")
         with open(path, "w") as handle:
-            handle.write(deck_text(root, deck, header, netlist, max_step_ns, reltol, top, windows))
+            handle.write(deck_text(root, deck, header, netlist, MAX_STEP_NS, reltol, top, windows))
         shown = ", ".join(f"{start * 1e6:.4f} to {end * 1e6:.4f} us" for start, end in windows)
-        print(f"transient.py: {os.path.basename(deck)} attempt {number}, {max_step_ns} ns maximum step, "
+        print(f"transient.py: {os.path.basename(deck)} attempt {number}, {MAX_STEP_NS} ns maximum step, "
               f"reltol {reltol:g}"
               + (f", reltol {TIGHT_RELTOL:g} from {shown}" if windows else ""), file=sys.stderr)
         log_path = os.path.join(folder, log_name)
@@ -200,22 +194,23 @@ def run(root, deck, header, netlist, folder, log_name="run.log", top=None, max_a
         stall = stall_time(text)
         print(f"transient.py: attempt {number} stopped on its time step at {stall} s; its log is {kept}",
               file=sys.stderr)
-        if settings == LAST or number == max_attempts:
+        if reltol == TIGHT_RELTOL or number == max_attempts:
             raise TransientError(f"every attempt on {deck} stopped on its time step (logs {log_name}.attempt*)")
         stall_s = spice_number(stall)
         if len(windows) == MAX_WINDOWS or any(start <= stall_s <= end for start, end in windows):
-            settings, windows = LAST, []
+            reltol, windows = TIGHT_RELTOL, []
         else:
             windows = add_window(windows, stall_s, stop_s)
 
 
-def run_length(deck):
-    """The stop time of the deck's tran line."""
-    with open(deck) as handle:
-        for line in handle:
-            if re.match(r"\s*tran\s", line) and len(line.split()) == 5:
-                return spice_number(line.split()[2])
-    raise TransientError(f"{deck}: the tran line must give step, stop, start and maximum step")
+def tran_fields(deck, lines):
+    """The fields of the deck's one tran line, below its title."""
+    found = [line.split() for line in lines[1:] if TRAN.match(line)]
+    if len(found) != 1:
+        raise TransientError(f"{deck}: expected one tran line, found {len(found)}")
+    if len(found[0]) != 5:
+        raise TransientError(f"{deck}: the tran line must give step, stop, start and maximum step")
+    return found[0]
 
 
 def check_end(text, stop_s, log_path):
