@@ -35,8 +35,9 @@ converter benches simulate; the efficiency bench also runs the schematic of the 
 ## Results
 
 Every figure below is from one `bash .ci/run` of commit 5b668b4 on a clean clone in a folder whose name holds
-capitals, with an empty HOME (52 minutes on 8 cores, exit 0), from `signoff run signoff/varirail.toml`. The
-commits after it change documents and the pending list only. The drawn core (power_stage, vmax_sel, drivers, level shifters)
+capitals, with an empty HOME (52 minutes on 8 cores, exit 0), from `signoff run signoff/varirail.toml`. Commit
+d8169df after it changes how the converter runner parses the deck's tran line, with the same attempts, and
+the commits after that change documents and the pending list only. The drawn core (power_stage, vmax_sel, drivers, level shifters)
 is its Magic extraction with the fingers merged ("extracted"). Every other block, lx_damper included, is its
 schematic, with the state machine in d_cosim. The efficiency bench also runs the schematic of the drawn blocks
 beside it ("schematic"). signoff/pending lists every row that is not met, with its reason, and the run ends in
