@@ -15,22 +15,34 @@ cbias biasp vin 0.2p
 * reference and sense node around ground
 vdiff vid 0 pwl(0 -20m 100n -20m 137.14n 6m 250n 6m 252n 20m 350n 20m 407.14n -20m 500n -20m 502n -12m 1100n 12m
 + 1700n -12m 1702n 8m 1760n 8m 1762n 8m 1850n 8m 1851n -20m 1950n -20m 1952n -12m 2050n -12m 2051n 20m 2150n 20m
-+ 2152n 8m 2400n 8m 2402n -12m 2650n -12m)
++ 2152n 8m 2400n 8m 2402n -12m 2650n -12m 2652n -27.8m 2800n -27.8m 3400n -3.8m 3450n -3.8m 3452n -12.8m 3600n -12.8m
++ 4050n 5.2m 4100n 5.2m)
 vrefl refl 0 0
 * Centre the steps on the designed zero trip of -2.2 mV; offset_mv still reports the trip point itself.
-bsnsl snsl 0 v = v(vid) - 2.2m
+* The settling run holds the input just above the heavy valley trip through vshift in the window of vwin.
+bsnsl snsl 0 v = v(vid) - 2.2m + v(win) * v(shift)
+vshift shift 0 0
+vwin win 0 pwl(0 0 2651n 0 2652n 1 2800n 1 2801n 0)
 rsnsl snsl inp 5
 rrefl refl inn 1k
 
 * comparator and load
-xdut inp inn out vin vddl 0 biasp ls_cmp
+xdut inp inn out vin vddl 0 biasp valley heavy ls_cmp
 cload out 0 8f
+
+* valley and range selects from level shifters on VIN
+vvalley valley_drive 0 pwl(0 0 2700n 0 2700.2n {vdd} 3420n {vdd} 3420.2n 0 3500n 0 3500.2n {vdd} 4060n {vdd} 4060.2n 0)
+rvalley valley_drive valley 2k
+cvalley valley 0 3f
+vheavy heavy_drive 0 pwl(0 {vdd} 3450n {vdd} 3450.2n 0)
+rheavy heavy_drive heavy 2k
+cheavy heavy 0 3f
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(inp) v(inn) v(out) v(vddl) i(vsup) i(vddl)
-tran 0.1n 2650n 0 0.25n
+save v(inp) v(inn) v(out) v(vddl) v(vin) v(valley) i(vsup) i(vddl)
+tran 0.1n 4100n 0 0.25n
 let vd = v(inp) - v(inn)
 let vdl = v(vddl)[0]
 let vh = vdl / 2
@@ -102,8 +114,10 @@ echo "delay_zero_rise_ns = $&dz_r"
 echo "delay_zero_fall_ns = $&dz_f"
 echo "recovery_rise_ns = $&rec_r"
 echo "recovery_fall_ns = $&rec_f"
-echo "iq_high_ua = $&iq_high"
-echo "iq_low_ua = $&iq_low"
+let iq_high_ua = -1e6 * iq_high
+let iq_low_ua = -1e6 * iq_low
+echo "iq_high_ua = $&iq_high_ua"
+echo "iq_low_ua = $&iq_low_ua"
 echo "delay_ns = $&delay"
 echo "delay_zero_ns = $&delay_zero"
 echo "recovery_ns = $&recovery"
@@ -111,5 +125,52 @@ echo "hyst_mv = $&hyst"
 echo "offset_mv = $&offset"
 echo "iq_ua = $&iq"
 echo "cm_glitch_v = $&cm_glitch"
+
+* valley trips on slow rising ramps, heavy then light
+let valley_heavy = -0.1
+let valley_light = -0.1
+meas tran valley_heavy find vd when v(out)=$&vh rise=1 from=2800n to=3400n
+meas tran valley_light find vd when v(out)=$&vh rise=1 from=3600n to=4050n
+let valley_heavy_mv = valley_heavy * 1000
+let valley_light_mv = valley_light * 1000
+
+* output must stay low while the valley selects move below their trips
+meas tran valley_out_heavy max v(out) from=2700n to=2800n
+meas tran valley_out_light max v(out) from=3500n to=3600n
+let valley_false_v = max(valley_out_heavy, valley_out_light)
+meas tran iq_valley avg i(vsup) from=2900n to=3000n
+let iq_valley_ua = -1e6 * iq_valley
+echo "valley_heavy_mv = $&valley_heavy_mv"
+echo "valley_light_mv = $&valley_light_mv"
+echo "valley_false_v = $&valley_false_v"
+echo "iq_valley_ua = $&iq_valley_ua"
+
+* trip settling after VALLEY rises, input held 2 mV above the heavy valley trip
+* Judge the settling at the preamp, whose balance sets the trip; the later stages add the same delay in every state.
+let shift_v = valley_heavy + 2m + 30m
+let band = 1m / abs(valley_heavy - trip_r)
+set band = $&band
+alter vshift dc = $&shift_v
+save v(out) v(vddl) v(vin) v(valley) v(xdut.da) v(xdut.db)
+tran 0.1n 2800n 0 0.25n
+echo "progress: settling transient done"
+let preamp = v(xdut.da) - v(xdut.db)
+let start = 0
+let final = 0
+meas tran start find preamp at=2699n
+meas tran final find preamp at=2799n
+let error = abs(preamp - final) / abs(final - start)
+let vsel = v(vin)[0] / 2
+let vh2 = v(vddl)[0] / 2
+let t_valley = 0
+let t_settle = 1
+let t_out = 1
+meas tran t_valley when v(valley)=$&vsel rise=1 from=2690n to=2710n
+meas tran t_settle when error=$band cross=last from=2700n to=2799n
+meas tran t_out when v(out)=$&vh2 rise=1 from=2700n to=2800n
+let valley_settle_ns = (t_settle - t_valley) * 1e9
+let valley_out_ns = (t_out - t_valley) * 1e9
+echo "valley_settle_ns = $&valley_settle_ns"
+echo "valley_out_ns = $&valley_out_ns"
 .endc
 .end

@@ -1,5 +1,5 @@
 * ls_cmp low-side current comparator
-.subckt ls_cmp INP INN OUT VIN VDDL VSS BIAS
+.subckt ls_cmp INP INN OUT VIN VDDL VSS BIAS VALLEY HEAVY
 
 * tail current
 XT1 tail BIAS VIN VIN sg13_hv_pmos w=6u l=2u ng=1 ; unit devices, 20 uA tail
@@ -30,4 +30,12 @@ XN1 n1 x VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 ; small first inverter loads t
 XP1 n1 x VDDL VDDL sg13_hv_pmos w=2.4u l=0.45u ng=1 ; wide so the threshold sits near VDDL/2
 XN2 OUT n1 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; drives 8 fF
 XP2 OUT n1 VDDL VDDL sg13_hv_pmos w=4u l=0.45u ng=1 ; twice XN2 for mobility
+
+* valley offset
+* Place these devices last and leave RLA whole, so the mismatch draws of the devices above stay as they were.
+* The switches sit at da, so the resistors add their capacitance to da only while VALLEY is high.
+XSV da VALLEY dv VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; small drain on da, on resistance negligible against XRVL
+XRVL dv VSS VSS rhigh w=0.5u l=278u b=0 ; parallel with RLA, 5 percent lower load for the light valley
+XSH dv HEAVY dh VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; matched to XSV
+XRVH dh VSS VSS rhigh w=0.5u l=81u b=0 ; with XRVL, 18 percent lower load for the heavy valley
 .ends

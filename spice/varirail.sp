@@ -10,7 +10,7 @@ Xlimit VIN IREF REPH REPL SELH_H SELL_H HEAVY_H REFH REFL VSS limit_ref
 
 * comparators
 Xhs REFH SNSH HSC SELH_HB VIN VDDL VSS BIASN hs_cmp
-Xls SNSL REFL LSC VIN VDDL VSS BIASP ls_cmp
+Xls SNSL REFL LSC VIN VDDL VSS BIASP VSS HEAVY_H ls_cmp
 Xlo REF FB LO VIN VDDL VSS BIASP win_cmp
 Xhi FBH REF HI VIN VDDL VSS BIASP win_cmp
 
