@@ -12,7 +12,7 @@ RESR esr 0 10m
 * reference chain
 XIREF vin 0 iref dbias iref
 VQ vin vinlr 0
-XLIMIT vinlr iref reph repl selh sell heavy refh refl 0 limit_ref
+XLIMIT vinlr iref reph repl selh sell heavy refh refl 0 0 limit_ref
 
 * replicas at 1/N of M1 and M2
 XREPH reph 0 srch vin sg13_hv_pmos w={w1/nrep} l=0.45u

@@ -14,7 +14,7 @@ Vddl VDDL 0 {vddl}
 * references and comparator
 Xbias VIN 0 BIASN BIASP bias
 Xiref VIN 0 IREF DBIAS iref
-Xlimit VIN IREF REPH REPL SELH 0 HEAVY REFH REFL 0 limit_ref
+Xlimit VIN IREF REPH REPL SELH 0 HEAVY REFH REFL 0 0 limit_ref
 Xhs REFH SNSH HSC 0 VIN VDDL 0 BIASN hs_cmp
 Chsc HSC 0 5f
 

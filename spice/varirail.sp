@@ -6,7 +6,7 @@ Xbias VIN VSS BIASN BIASP bias
 Xiref VIN VSS IREF DBIAS iref
 Xpor VIN VDDL BIASN OFF RST VSS por
 Xdivider VOUT FB FBH VSS divider
-Xlimit VIN IREF REPH REPL SELH_H SELL_H HEAVY_H REFH REFL VSS limit_ref
+Xlimit VIN IREF REPH REPL SELH_H SELL_H HEAVY_H REFH REFL VSS VSS limit_ref
 
 * comparators
 Xhs REFH SNSH HSC SELH_HB VIN VDDL VSS BIASN hs_cmp
