@@ -4,7 +4,7 @@ Feedback divider ratio and pole
 * output steps from 0.8 V to 3.3 V at 1 us, 1 ns edge through 1 ohm
 VOUT outs 0 PWL(0 0.8 1u 0.8 1.001u 3.3)
 ROUT outs vout 1
-XDIV vout fb fbh 0 divider
+XDIV vout fb fbh VIN VDDL BIASP HEAVY HEAVYB 0 divider
 
 * window comparators as in the top
 Vsupply VIN 0 {vdd}
@@ -12,6 +12,10 @@ Vddl VDDL 0 {vddl}
 Xbias VIN 0 BIASN BIASP bias
 Vref ref_src 0 0.5
 Rref ref_src REF 1k
+* range select, light
+Vheavy HEAVY 0 0
+Vheavyb HEAVYB 0 {vdd}
+
 Xlo REF fb LO VIN VDDL 0 BIASP win_cmp
 Xhi fbh REF HI VIN VDDL 0 BIASP win_cmp
 Clo LO 0 6f

@@ -12,6 +12,7 @@ LOGIC_THRESHOLD = 0.5        # share of VDDL for a state signal
 PEAK_A = {"heavy": 0.12, "light": 0.04}
 SHORT_CHARGE = 0.6           # a ChgL that ends below this share of the peak is stale
 FAR_FROM_ZERO = 0.25         # an exit at zero current beyond this share of the peak is stale
+VALLEY_SHARE = (0.5, 0.9)    # an LtoC that returns to ChgL within this share of the peak ended at its valley
 BAND_V = 0.05                # step settling band
 RELEASE_S = 2.5e-6           # board.inc presets the output until t_release
 SWITCH_VT = 0.6              # hv MOS threshold at tt, 0.62 V (n) and 0.65 V (p) at 0.22 uA a square
@@ -32,6 +33,14 @@ BENCHES = {
     "light": {"range": "light", "mean": (4e-6, 10e-6)},
     "ring": {"range": "light", "mean": (4e-6, 10e-6), "idle": True},
     "psrr": {"range": "heavy", "tone": (200e3, 6e-6, 4)},
+    "load_heavy_12": {"range": "heavy", "mean": (4e-6, 8e-6), "extremes": RELEASE_S},
+    "load_heavy_33": {"range": "heavy", "mean": (4e-6, 8e-6), "extremes": RELEASE_S},
+    "load_light_25": {"range": "light", "mean": (4e-6, 8e-6), "extremes": RELEASE_S},
+    "load_light_33": {"range": "light", "mean": (4e-6, 8e-6), "extremes": RELEASE_S},
+    "load_step": {"range": "heavy", "mean": (6e-6, 10e-6), "extremes": 4e-6},
+    "steady_08": {"range": "heavy", "mean": (4e-6, 10e-6)},
+    "steady_12": {"range": "heavy", "mean": (4e-6, 10e-6)},
+    "steady_30": {"range": "heavy", "mean": (4e-6, 10e-6)},
 }
 TONE_MIN_V = 1e-3            # an input tone below this was not applied
 
@@ -170,7 +179,8 @@ def state_spans(waves, vddl, state):
 
 
 def stale_exits(waves, vddl, peak, after=0.0):
-    """ChgL ended well short of the peak, or LtoC, LtoV, DisL ended well away from zero, after a time."""
+    """ChgL ended well short of the peak, or LtoC, LtoV, DisL ended well away from zero, after a time. An LtoC
+    that returns to ChgL near its valley current is not stale."""
     time = wave(waves, "time")
     coil = wave(waves, "i(lcoil)")
     count = 0
@@ -182,6 +192,9 @@ def stale_exits(waves, vddl, peak, after=0.0):
             if state == "chgl":
                 count += current < SHORT_CHARGE * peak
             elif state == "ltoc" and following == "ltov":
+                continue
+            elif state == "ltoc" and following == "chgl" and \
+                    VALLEY_SHARE[0] * peak <= current <= VALLEY_SHARE[1] * peak:
                 continue
             else:
                 count += abs(current) > FAR_FROM_ZERO * peak
@@ -394,6 +407,7 @@ def common_figures(waves, vddl, peak, count_after, needs_idle=False):
     figures["shortest_state_ns"] = 1e9 * shortest
     for state, count in state_entries(waves, vddl, count_after).items():
         figures[f"entries_{state}"] = count
+    figures["entries_guard"] = sum(figures[f"entries_{state}"] for state in ("ltov", "ctol", "disl"))
     idle = idle_figures(waves, vddl, after=count_after)
     if idle is None and needs_idle:
         raise MeasureError(f"no Idle longer than {1e9 * IDLE_SETTLE_S:.0f} ns after {1e6 * count_after:.3g} us")
@@ -461,6 +475,10 @@ def bench_figures(bench, waves, vddl, iload=None, start=0.0):
         figures["error_mv"] = 1000.0 * abs(mean_over(time, vout, first, last) - reference)
         figures["vout_mean_v"] = mean_over(time, vout, first, last)
         count_after = first
+        if "extremes" in condition:
+            selected = window(time, condition["extremes"], last)
+            figures["vout_min_v"] = float(vout[selected].min())
+            figures["vout_max_v"] = float(vout[selected].max())
     elif "step" in condition:
         before, after = condition["step"]
         reference = 4.0 * wave(waves, "v(ref_src)")

@@ -13,9 +13,13 @@ Rref ref_src REF 1k
 * output ramps at 0.1 V/us, the slope of 10 mA on 100 nF, then steps 50 mV in 100 ns like a pulse
 Vout out_src 0 pwl(0 3.02 2u 3.02 2.5u 2.97 4u 2.97 4.5u 3.02 6u 3.02 6.1u 2.97 8u 2.97 8.1u 3.02 10u 3.02)
 Rout out_src VOUT 10m
-Xdivider VOUT FB FBH 0 divider
+Xdivider VOUT FB FBH VIN VDDL BIASP HEAVY HEAVYB 0 divider
 
 * comparators loaded as in the top
+* range select, light
+Vheavy HEAVY 0 0
+Vheavyb HEAVYB 0 {vdd}
+
 Xlo REF FB LO VIN VDDL 0 BIASP win_cmp
 Xhi FBH REF HI VIN VDDL 0 BIASP win_cmp
 Clo LO 0 6f

@@ -11,9 +11,13 @@ Xbias VIN 0 BIASN BIASP bias
 Vref ref_src 0 0.3
 Rref ref_src REF 1k
 Vout VOUT 0 1.2
-Xdivider VOUT FB FBH 0 divider
+Xdivider VOUT FB FBH VIN VDDL BIASP HEAVY HEAVYB 0 divider
 
 * comparators loaded as in the top
+* range select, light
+Vheavy HEAVY 0 0
+Vheavyb HEAVYB 0 {vdd}
+
 Xlo REF FB LO VIN VDDL 0 BIASP win_cmp
 Xhi FBH REF HI VIN VDDL 0 BIASP win_cmp
 Clo LO 0 6f

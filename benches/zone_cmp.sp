@@ -18,8 +18,8 @@ cbias biasp vin 0.2p
 .param ripple=100m
 .param shift={0.505*ripple}
 vramp ramp 0 pwl(0 0 20u 0 1020u 3.6 1040u 3.6 2040u 0 2060u 0
-+ 2061u {0.70*vdd-shift} 2070u {0.70*vdd-shift} 2110u {0.80*vdd-shift} 2115u {0.80*vdd-shift} 2155u {0.70*vdd-shift}
-+ 2160u {0.70*vdd-shift} 2161u {1.10*vdd-shift} 2170u {1.10*vdd-shift} 2210u {1.20*vdd-shift} 2215u {1.20*vdd-shift}
++ 2061u {0.45*vdd-shift} 2070u {0.45*vdd-shift} 2110u {0.55*vdd-shift} 2115u {0.55*vdd-shift} 2155u {0.45*vdd-shift}
++ 2160u {0.45*vdd-shift} 2161u {1.10*vdd-shift} 2170u {1.10*vdd-shift} 2210u {1.20*vdd-shift} 2215u {1.20*vdd-shift}
 + 2255u {1.10*vdd-shift} 2260u {1.10*vdd-shift})
 vripple vo ramp pulse(0 {ripple} 2060u 100n 890n 10n 1u)
 rvout vo vout 10

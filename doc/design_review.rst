@@ -6,9 +6,9 @@ by hand and with small event models of the coil and output capacitor. The table 
 survived checking, with its fix and the run that covers it. Findings DR1 to DR9 are from the first review,
 R2.1 to R2.6 from the second, R3.1 to R3.4 from the runs of the first circuit, DR10 to DR14 from the
 review of the switching-node clamps and the zones, and R4.1, R4.4 to R4.6 and DR15 from the runs and the
-review of the closed and drawn circuit. R4.2, R4.3 and DR16 to DR18 of that review belong to the wire loads,
-the window and the zones, which are not built yet. "Pending" names a part of the project that is not built
-yet and stands in ``signoff/pending``.
+review of the closed and drawn circuit, with R4.3 and DR16 to DR18 from the same review. R4.2 belongs to the
+wire loads, which are not built yet. "Pending" names a part of the project that is not built yet and stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ yet and stands in ``signoff/pending``.
      - One heavy pulse (about 12 nC, 120 mV) is larger than a 20 mV window, so every pulse at 1.2 V and
        20 mA runs LtoV, CtoL and DisL and efficiency falls to 55 to 60%.
      - Blocks efficiency
-     - LO stays 20 mV below the reference, HI moves to about 11% above it (divider taps 0.2542 and 0.2250).
+     - The window is wider than a pulse. LO and HI now follow the pulse of the range in use (see R4.3).
      - Efficiency bench prints entries of every state after 10 us; own rows hold LtoV, CtoL and DisL
        entries at zero. Model sweep of the FB pole is pending.
    * - DR2
@@ -165,13 +165,14 @@ yet and stands in ``signoff/pending``.
    * - DR12
      - Direct boost pulses would break the step band.
      - Blocks step_settle
-     - The direct LtoC is used on demand only.
-     - Belongs to the zones, which are not built yet.
+     - The direct LtoC runs only in the valley loop, after a pulse that ended at zero with LO asserted.
+     - step bench, row step_settle at every corner.
    * - DR13
      - Direct boost alone cannot carry 40 mA at 3.3 V from 2.5 V.
      - Range short of the specification
-     - A valley exit that keeps the coil conducting while LO holds.
-     - Belongs to the zones, which are not built yet.
+     - In the boost zone LtoC ends at a valley by hs_cmp against a second REFH level and returns to ChgL
+       while LO holds.
+     - load_heavy_33 bench, row load_heavy_33_mean at every corner; trip_valley rows of limit_ref.
    * - DR14
      - The Schottky drop takes M1 and M3 above 3.3 V at 3.0 V in.
      - Device overstress over life
@@ -215,3 +216,38 @@ yet and stands in ``signoff/pending``.
      - Two transmission gates with the resistor between them, the middle held near VMAX/2 while open.
      - lx_damper bench rows damper_vds_pos, damper_vds_neg, damper_ron_low, damper_ron_mid,
        damper_ron_high; damper_vds_* rows of the converter benches.
+   * - R4.3
+     - HI sat a fixed 11% above the reference, below a heavy pulse at 0.8 V and 330 mV above the output at
+       3.0 V, so LtoV, CtoL and DisL ran in steady state at low output and downstep_settle was 21.5 to 21.8 us.
+     - Slow downward tracking, chatter at low output
+     - Each window comparator has its own divider string with a fixed offset current from the limit_ref
+       diode, switched by HEAVY. LO centres the heavy pulse at 1.2 V and HI falls with the output as the top
+       of a pulse does.
+     - window bench rows window_lo_light, window_lo_heavy and window_height_* at every corner; steady_08,
+       steady_12 and steady_30 benches, rows steady_*_guard; downstep bench, row downstep_settle.
+   * - DR16
+     - The boost LtoC holds M1 with M4, so a blank started from the M2 acknowledge never came and the machine
+       hung; the choice of LtoV read ls_cmp, whose node is held in that zone.
+     - Machine hangs
+     - The blank starts from the gate that the watched comparator's sense switch follows (G1 in the boost
+       LtoC), a gate held on counts as acknowledged, the request drops in every dead time, and every boost
+       LtoC decision comes from hs_cmp.
+     - load_heavy_33 and step benches at every corner. The logic bench case with ack1 held and ack2 low
+       through LtoC belongs to the logic's own bench, which is pending (logic).
+   * - DR17
+     - Pulses that end at zero carry at most half the peak times VIN / (VIN + VOUT), short of 40 mA heavy
+       and 10 mA light over the middle of the output range.
+     - Range short of the specification
+     - The valley loop in every zone: after a pulse that ended at zero with LO asserted, LtoC ends at a valley
+       and returns to ChgL while LO holds. The direct buck charge runs only in that loop.
+     - load_heavy_12, load_heavy_33, load_step, light (at 2.5 V in), load_light_25 and load_light_33 benches,
+       rows load_*_mean at every corner; ls_valley rows of ls_cmp.
+   * - DR18
+     - A zone taken inside a pulse ends a held switch as the other zone's switch turns on, shorting VIN or
+       the output through two switches for about 1 ns.
+     - Destructive
+     - The zone is taken only in the dead time of Idle or after a zero exit, from samples that the dead time
+       froze, and held through the pulse and the valley loop. The valley drops when the zone inputs leave
+       the held zone, so the loop ends at zero before the new zone is taken.
+     - step bench crosses both zone edges at every corner. The logic bench case that flips the zone at the
+       start, middle and end of every dead time belongs to the logic's own bench, which is pending (logic).

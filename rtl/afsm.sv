@@ -36,6 +36,8 @@ module afsm (
   input  logic ack2,    // gate of M2 is on
   input  logic dack,    // dead delay line acknowledge
   input  logic back,    // blank delay line acknowledge
+  input  logic buck,    // zone_cmp: output below about 0.75 VIN
+  input  logic boost,   // zone_cmp: output above about 1.15 VIN
   output logic on1,
   output logic on2,
   output logic on3,
@@ -43,6 +45,8 @@ module afsm (
   output logic on5,
   output logic selh,    // REFH from the M1 replica (else VIN)
   output logic sell,    // REFL from the M2 replica (else ground)
+  output logic selv,    // ls_cmp trips at the valley current (else at zero)
+  output logic selvh,   // with selh, REFH at the boost valley level
   output logic dreq,
   output logic breq,
   output logic damp,    // lx_damper across the coil
@@ -50,7 +54,8 @@ module afsm (
 );
   logic idle, chgl, ltoc, ltov, ctol, disl;
   logic idle_d, chgl_d, ltoc_d, ltov_d, ctol_d, disl_d;
-  logic lo_s, hi_s, lsc_s, hsc_s;
+  logic lo_s, hi_s, lsc_s, hsc_s, valley_s, boost_s, buck_s, direct_s;
+  logic ccm, valley, buck_z, boost_z, buck_on, boost_on, ltoc_end, ltoc_end_s, zone_take;
   logic dead;
   logic go_chgl, go_ltoc, go_ltov, go_ctol, go_disl, go_idle;
   logic leave_idle, leave_chgl, leave_ltoc, leave_ltov, leave_ctol, leave_disl;
@@ -64,8 +69,33 @@ module afsm (
       hi_s  = hi;
       lsc_s = lsc;
       hsc_s = hsc;
+      valley_s = valley;
+      direct_s = boost_on;
+      buck_s = buck;
+      boost_s = boost;
     end
   end
+
+  // Zones
+  // Take a new zone only in the dead time of Idle or after a zero-current exit, where no switch is held, and from
+  // the samples above, which that dead time has frozen. The zone then holds through the pulse and the valley loop.
+  assign zone_take = rst | idle_d | (ltoc_d & ~valley_s) | ltov_d | disl_d;
+
+  always_latch begin
+    if (zone_take) begin
+      buck_z = buck_s;
+      boost_z = boost_s;
+    end
+  end
+
+  // The direct charges run only on demand, in the valley loop, since a direct pulse carries up to four times
+  // the charge of a buck-boost one.
+  assign buck_on = buck_z & ccm;
+  assign boost_on = boost_z & ccm;
+
+  // LtoC ends at zero or at the valley, by ls_cmp, or in the boost zone by hs_cmp as the M1 current falls
+  assign ltoc_end = boost_on ? ~hsc : lsc;
+  assign ltoc_end_s = direct_s ? ~hsc_s : lsc_s;
 
   // Process substate exits, each after its blank acknowledge
   // Leave Idle only once the dead time that entered it has ended. Otherwise LO rising during that dead time
@@ -73,7 +103,7 @@ module afsm (
   // the machine stops.
   assign leave_idle = idle & ~dead & en & (lo | hi);
   assign leave_chgl = chgl & back & hsc;
-  assign leave_ltoc = ltoc & back & (lsc | hi);
+  assign leave_ltoc = ltoc & back & (ltoc_end | hi);
   assign leave_ltov = ltov & back & lsc;
   assign leave_ctol = ctol & back & (lsc | ~hi);
   assign leave_disl = disl & back & hsc;
@@ -91,18 +121,20 @@ module afsm (
   assign run_lo = en & lo_s;
   assign run_hi = en & hi_s & ~lo_s;
 
+  // A valley exit leaves current in the coil, so it always charges again, even if LO or EN fell meanwhile.
+  // LO or EN falling before the trip turns the valley off, so the running LtoC ends at zero instead.
   assign go_chgl = dack & ((idle_d & run_lo)
-                         | (ltoc_d & lsc_s & run_lo)
+                         | (ltoc_d & ltoc_end_s & (run_lo | valley_s))
                          | (ltov_d & run_lo)
                          | (disl_d & run_lo));
   assign go_ltoc = dack & chgl_d;
-  assign go_ltov = dack & ltoc_d & ~lsc_s;
+  assign go_ltov = dack & ltoc_d & ~ltoc_end_s;
   assign go_ctol = dack & ((idle_d & run_hi)
                          | (ltov_d & run_hi)
                          | (disl_d & run_hi));
   assign go_disl = dack & ctol_d;
   assign go_idle = dack & ((idle_d & ~run_lo & ~run_hi)
-                         | (ltoc_d & lsc_s & ~run_lo)
+                         | (ltoc_d & ltoc_end_s & ~run_lo & ~valley_s)
                          | (ltov_d & ~run_lo & ~run_hi)
                          | (disl_d & ~run_lo & ~run_hi));
 
@@ -114,6 +146,21 @@ module afsm (
   afsm_gc u_disl (.set(go_disl), .reset(disl_d & (chgl | ctol | idle)), .clear(rst), .q(disl));
   afsm_gc u_idle (.set(go_idle | rst), .reset(idle_d & (chgl | ctol)), .clear(1'b0), .q(idle));
 
+  // Continuous conduction on demand
+  // A pulse that ended at zero with LO still asserted shows that pulses ending at zero cannot carry the load, so
+  // from the next LtoC on the coil runs between the valley and the peak while LO holds. Set the mode early in
+  // that dead time, so that it and the zone are settled before the next ChgL picks its switches.
+  logic ccm_set, ccm_reset;
+  assign ccm_set = ltoc_d & ltoc_end_s & run_lo & ~valley_s;
+  assign ccm_reset = idle | ltov | ctol | ~en;
+  afsm_gc u_ccm (.set(ccm_set), .reset(ccm_reset), .clear(rst), .q(ccm));
+  // Drop the valley as soon as the zone inputs leave the held zone, so that the loop ends at zero and the new zone
+  // is taken with no switch held. A direct charge held past its zone can stall: near the buck edge ChgL no longer
+  // reaches the peak, and near the boost edge LtoC no longer reaches the valley.
+  assign valley = ltoc & ccm & lo & en & (buck == buck_z) & (boost == boost_z);
+  assign selv = valley & ~boost_z;
+  assign selvh = valley & boost_z;
+
   // Switches, off during every dead time
   logic chgl_on, ltoc_on, ltov_on, ctol_on, disl_on;
   assign chgl_on = chgl & ~chgl_d;
@@ -122,10 +169,14 @@ module afsm (
   assign ctol_on = ctol & ~ctol_d;
   assign disl_on = disl & ~disl_d;
 
-  assign on1 = chgl_on | disl_on;
-  assign on3 = chgl_on | disl_on;
-  assign on2 = ltoc_on | ltov_on | ctol_on;
-  assign on4 = ltoc_on | ctol_on;
+  // A switch that both states of a direct pulse use stays on through the dead time between them: M1 in the boost
+  // zone, M4 in the buck zone, from ChgL into LtoC and across a valley exit.
+  logic held;
+  assign held = chgl_d | (ltoc_d & valley_s);
+  assign on1 = chgl_on | disl_on | (boost_on & (ltoc_on | held));
+  assign on3 = (chgl_on & ~buck_on) | disl_on;
+  assign on2 = (ltoc_on & ~boost_on) | ltov_on | ctol_on;
+  assign on4 = ltoc_on | ctol_on | (buck_on & (chgl_on | held));
   assign on5 = ltov_on;
 
   // Damper on in Idle once its entry dead time has passed. It drops with the exit request, a dead time and a
@@ -133,11 +184,13 @@ module afsm (
   assign damp = idle & ~dead;
 
   // Comparator references
-  assign selh = ~disl;
+  // REFH at the peak in ChgL, at the valley in the boost LtoC while LO holds, else at VIN for a zero exit
+  assign selh = ~disl & ~(ltoc & boost_on & ~(lo & en));
   assign sell = ctol;
 
   // Blank starts once the state's sense switch gate is on
-  assign breq = ((chgl_on | disl_on) & ack1) | ((ltoc_on | ltov_on | ctol_on) & ack2);
+  assign breq = ((chgl_on | disl_on | (ltoc_on & boost_on)) & ack1)
+              | (((ltoc_on & ~boost_on) | ltov_on | ctol_on) & ack2);
   assign dreq = dead;
 
   assign state = {disl, ctol, ltov, ltoc, chgl, idle};

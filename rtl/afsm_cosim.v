@@ -3,13 +3,14 @@
 
 // One input vector and one output vector, first list entry is the top bit
 module afsm_cosim (
-  input  wire [9:0]  in,
-  output wire [15:0] out
+  input  wire [11:0] in,
+  output wire [17:0] out
 );
   afsm u_afsm (
-    .rst(in[9]), .en(in[8]), .lo(in[7]), .hi(in[6]), .hsc(in[5]), .lsc(in[4]),
-    .ack1(in[3]), .ack2(in[2]), .dack(in[1]), .back(in[0]),
-    .on1(out[15]), .on2(out[14]), .on3(out[13]), .on4(out[12]), .on5(out[11]),
-    .selh(out[10]), .sell(out[9]), .dreq(out[8]), .breq(out[7]), .damp(out[6]), .state(out[5:0])
+    .rst(in[11]), .en(in[10]), .lo(in[9]), .hi(in[8]), .hsc(in[7]), .lsc(in[6]),
+    .ack1(in[5]), .ack2(in[4]), .dack(in[3]), .back(in[2]), .buck(in[1]), .boost(in[0]),
+    .on1(out[17]), .on2(out[16]), .on3(out[15]), .on4(out[14]), .on5(out[13]),
+    .selh(out[12]), .sell(out[11]), .selv(out[10]), .selvh(out[9]), .dreq(out[8]), .breq(out[7]), .damp(out[6]),
+    .state(out[5:0])
   );
 endmodule

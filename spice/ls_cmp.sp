@@ -35,7 +35,7 @@ XP2 OUT n1 VDDL VDDL sg13_hv_pmos w=4u l=0.45u ng=1 ; twice XN2 for mobility
 * Place these devices last and leave RLA whole, so the mismatch draws of the devices above stay as they were.
 * The switches sit at da, so the resistors add their capacitance to da only while VALLEY is high.
 XSV da VALLEY dv VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; small drain on da, on resistance negligible against XRVL
-XRVL dv VSS VSS rhigh w=0.5u l=278u b=0 ; parallel with RLA, 5 percent lower load for the light valley
+XRVL dv VSS VSS rhigh w=0.5u l=174u b=0 ; parallel with RLA, 7 percent lower load for the light valley
 XSH dv HEAVY dh VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; matched to XSV
-XRVH dh VSS VSS rhigh w=0.5u l=81u b=0 ; with XRVL, 18 percent lower load for the heavy valley
+XRVH dh VSS VSS rhigh w=0.5u l=63.7u b=0 ; with XRVL, 23 percent lower load for the heavy valley
 .ends

@@ -5,14 +5,15 @@
 Xbias VIN VSS BIASN BIASP bias
 Xiref VIN VSS IREF DBIAS iref
 Xpor VIN VDDL BIASN OFF RST VSS por
-Xdivider VOUT FB FBH VSS divider
-Xlimit VIN IREF REPH REPL SELH_H SELL_H HEAVY_H REFH REFL VSS VSS limit_ref
+Xdivider VOUT FB FBH VIN VDDL BIASP HEAVY_H HEAVY_HB VSS divider
+Xlimit VIN IREF REPH REPL SELH_H SELL_H HEAVY_H REFH REFL VSS SELVH_H limit_ref
 
 * comparators
 Xhs REFH SNSH HSC SELH_HB VIN VDDL VSS BIASN hs_cmp
-Xls SNSL REFL LSC VIN VDDL VSS BIASP VSS HEAVY_H ls_cmp
+Xls SNSL REFL LSC VIN VDDL VSS BIASP SELV_H HEAVY_H ls_cmp
 Xlo REF FB LO VIN VDDL VSS BIASP win_cmp
 Xhi FBH REF HI VIN VDDL VSS BIASP win_cmp
+Xzone VIN VOUT BUCK BOOST VDDL VSS BIASP zone_cmp
 
 * delay lines
 Xdead DREQ DACK VDDL VSS DBIAS delay_line load_um=1.25
@@ -33,15 +34,17 @@ Cack1 ACK1 VSS 4f
 Cack2 ACK2 VSS 3f
 Cdack DACK VSS 9f
 Cback BACK VSS 11f
+Cbuck BUCK VSS 5f
+Cboost BOOST VSS 5f
 
 * state machine in Icarus, mapped to sg13g2_stdcell
-Aadc [RST EN LO HI HSC LSC ACK1 ACK2 DACK BACK]
-+ [d_rst d_en d_lo d_hi d_hsc d_lsc d_ack1 d_ack2 d_dack d_back] afsm_adc
-Aafsm [d_rst d_en d_lo d_hi d_hsc d_lsc d_ack1 d_ack2 d_dack d_back]
-+ [d_on1 d_on2 d_on3 d_on4 d_on5 d_selh d_sell d_dreq d_breq d_damp d_disl d_ctol d_ltov d_ltoc d_chgl d_idle]
+Aadc [RST EN LO HI HSC LSC ACK1 ACK2 DACK BACK BUCK BOOST]
++ [d_rst d_en d_lo d_hi d_hsc d_lsc d_ack1 d_ack2 d_dack d_back d_buck d_boost] afsm_adc
+Aafsm [d_rst d_en d_lo d_hi d_hsc d_lsc d_ack1 d_ack2 d_dack d_back d_buck d_boost]
++ [d_on1 d_on2 d_on3 d_on4 d_on5 d_selh d_sell d_selv d_selvh d_dreq d_breq d_damp d_disl d_ctol d_ltov d_ltoc d_chgl d_idle]
 + afsm_model
-Adac [d_on1 d_on2 d_on3 d_on4 d_on5 d_selh d_sell d_dreq d_breq d_damp]
-+ [ON1_R ON2_R ON3_R ON4_R ON5_R SELH_R SELL_R DREQ_R BREQ_R DAMP_R] afsm_dac
+Adac [d_on1 d_on2 d_on3 d_on4 d_on5 d_selh d_sell d_selv d_selvh d_dreq d_breq d_damp]
++ [ON1_R ON2_R ON3_R ON4_R ON5_R SELH_R SELL_R SELV_R SELVH_R DREQ_R BREQ_R DAMP_R] afsm_dac
 Astate [d_disl d_ctol d_ltov d_ltoc d_chgl d_idle] [ST_DISL ST_CTOL ST_LTOV ST_LTOC ST_CHGL ST_IDLE] afsm_dac
 
 * output buffers of the logic, kit cells
@@ -59,6 +62,10 @@ Xbselh SELH SELH_R VDDL VSS sg13g2_buf_1
 Xiselh SELHB SELH_R VDDL VSS sg13g2_inv_1
 Xbsell SELL SELL_R VDDL VSS sg13g2_buf_1
 Xisell SELLB SELL_R VDDL VSS sg13g2_inv_1
+Xbselv SELV SELV_R VDDL VSS sg13g2_buf_1
+Xiselv SELVB SELV_R VDDL VSS sg13g2_inv_1
+Xbselvh SELVH SELVH_R VDDL VSS sg13g2_buf_1
+Xiselvh SELVHB SELVH_R VDDL VSS sg13g2_inv_1
 Xbdreq DREQ DREQ_R VDDL VSS sg13g2_buf_2
 Xbbreq BREQ BREQ_R VDDL VSS sg13g2_buf_2
 Xbdamp DAMP DAMP_R VDDL VSS sg13g2_buf_1
@@ -74,6 +81,8 @@ Xlsg4p ON4 ON4B OFF LS4P LS4PB VDDL VMAX VSS level_shift
 Xlsg5 ON5 ON5B OFF LS5 LS5B VDDL VMAX VSS level_shift
 Xlsselh SELH SELHB OFF SELH_H SELH_HB VDDL VIN VSS level_shift
 Xlssell SELL SELLB OFF SELL_H SELL_HB VDDL VIN VSS level_shift
+Xlsselv SELV SELVB OFF SELV_H SELV_HB VDDL VIN VSS level_shift
+Xlsselvh SELVH SELVHB OFF SELVH_H SELVH_HB VDDL VIN VSS level_shift
 Xlsheavy HEAVY HEAVYB OFF HEAVY_H HEAVY_HB VDDL VIN VSS level_shift
 Xlsdamp DAMP DAMPB OFF DAMP_H DAMP_HB VDDL VMAX VSS level_shift
 

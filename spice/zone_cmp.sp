@@ -4,16 +4,19 @@
 * input divider
 XRI1 VIN vi VSS rhigh w=1u l=2540.4u b=0 ; 6 MOhm string, 0.5 uA at 3.0 V
 XRI2 vi VSS VSS rhigh w=1u l=1693.6u b=0 ; tap at 0.4 VIN keeps the tails in saturation at 2.5 V
-* Filter the input tap more slowly than the output taps. Its 200 kHz ripple then arrives at about a third,
-* while the hysteresis step, made on the output side, still acts as fast as the output ripple.
-XCI vi VSS cap_cmim w=34u l=34u ; 1.7 pF on 1.44 MOhm, 2.5 us
+* Filter the input tap as fast as the output taps. A 2.5 us filter here lagged VIN at power-up long enough to
+* give the boost zone at 3.0 V out from 2.8 V in for several us, and a direct LtoC there cannot reach its valley.
+XCI vi VSS cap_cmim w=19.5u l=19.5u ; 0.56 pF on 1.44 MOhm, 0.8 us
 
 * buck divider
-XRB1 VOUT ob VSS rhigh w=1u l=1205.4u b=0 ; 3.6 MOhm string, 1 uA at 3.6 V
-XRB2 ob hb VSS rhigh w=1u l=1334.6u b=0 ; tap 0.5255 with the switch on, rising trip 0.761 VIN
-XRB3 hb VSS VSS rhigh w=1u l=88.6u b=0 ; tap 0.5415 with the switch off, falling trip 0.739 VIN
+* Place the buck trip near 0.5 VIN. A direct buck charge at 120 mA drops about 0.35 V in the coil, M1 and M4,
+* and this tap lags an output that rises at 1 V/us by about 0.65 V, so a higher trip let a direct ChgL run where
+* it could no longer reach the peak, and it stalled.
+XRB1 VOUT ob VSS rhigh w=1u l=494.2u b=0 ; 3.6 MOhm string, 1 uA at 3.6 V
+XRB2 ob hb VSS rhigh w=1u l=1793.9u b=0 ; tap 0.784 with the switch on, rising trip 0.51 VIN
+XRB3 hb VSS VSS rhigh w=1u l=340.5u b=0 ; tap 0.812 with the switch off, falling trip 0.4925 VIN
 XSB hb nb VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ; 0.7 kOhm at 1.1 V gate and -20 C, small against 126 kOhm
-XCB ob VSS cap_cmim w=23u l=23u ; 0.8 pF on 0.93 MOhm, 0.8 us against the switching ripple
+XCB ob VSS cap_cmim w=28.5u l=28.5u ; 1.2 pF on 0.54 MOhm, 0.65 us against the switching ripple
 
 * boost divider
 XRS1 VOUT os VSS rhigh w=1u l=1669.6u b=0 ; 3.6 MOhm string, 1 uA at 3.6 V

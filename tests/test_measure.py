@@ -291,6 +291,19 @@ def test_efficiency_ignores_the_preset_interval():
         measure.efficiency(waves, 100e-9, 2.2e-6, 0.15, start=50e-6)
 
 
+def test_valley_exit_into_chgl_is_not_stale():
+    time = np.linspace(0, 1e-6, 100001)
+    spans = [("ltoc", 100e-9, 200e-9), ("chgl", 199e-9, 230e-9), ("ltoc", 300e-9, 400e-9), ("idle", 399e-9, 500e-9)]
+    waves = {"time": time}
+    waves.update(state_waves(time, spans))
+    coil = np.where((time > 190e-9) & (time < 240e-9), 0.09, 0.0)
+    coil = np.where((time > 390e-9) & (time < 410e-9), 0.09, coil)
+    waves["i(lcoil)"] = coil
+    # 90 mA into ChgL is the heavy valley; 90 mA into Idle is stale, and so is 90 mA into ChgL in the light range
+    assert measure.stale_exits(waves, VDDL, 0.12) == 1
+    assert measure.stale_exits(waves, VDDL, 0.04) == 2
+
+
 def test_stale_exit_before_the_release_is_not_counted():
     time = np.linspace(0, 3e-6, 300001)
     spans = [("disl", 1200e-9, 1208e-9), ("ltoc", 2500e-9, 2508e-9)]
@@ -341,6 +354,23 @@ def test_light_bench_uses_the_light_peak():
     assert figures["stale_exits"] == 0
     # the same 30 mA charge is stale in the heavy range
     assert measure.bench_figures("track", waves, VDDL)["stale_exits"] == 1
+
+
+def test_load_step_reports_mean_and_lowest_output_after_the_step():
+    time = np.linspace(0, 10e-6, 100001)
+    spans = [("idle", 0, 5e-6), ("chgl", 5e-6, 5.1e-6), ("ltoc", 5.1e-6, 5.3e-6), ("idle", 5.3e-6, 10e-6)]
+    coil = np.where((time > 5.09e-6) & (time < 5.11e-6), 0.12, 0.0)
+    # 2.5 V, a 90 mV dip at 5 us that recovers by 6 us, then 2.47 V; the 2.3 V before 4 us is not counted
+    vout = np.full_like(time, 2.47)
+    vout[time < 4e-6] = 2.3
+    dip = (time >= 5e-6) & (time < 6e-6)
+    vout[dip] = 2.41 + 0.06 * (time[dip] - 5e-6) / 1e-6
+    vout[time >= 6e-6] = 2.47
+    waves = converter_waves(time, vout, np.full_like(time, 2.5), spans, coil)
+    figures = measure.bench_figures("load_step", waves, VDDL)
+    assert figures["error_mv"] == pytest.approx(30.0, abs=0.01)
+    assert figures["vout_min_v"] == pytest.approx(2.41, abs=1e-3)
+    assert figures["vout_max_v"] == pytest.approx(2.47, abs=1e-3)
 
 
 def test_schematic_copy_replaces_extracted_cells(tmp_path, monkeypatch):

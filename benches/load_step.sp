@@ -1,0 +1,18 @@
+Varirail load step from 10 to 40 mA heavy, 2.5 V
+.param vref=2.5
+.param heavy=1 en=1
+.param vin_v={vdd} iload=10m vout_start={vref}
+Vref ref_src 0 {vref/4}
+.include benches/board.inc
+
+* 30 mA more from 4 us, with the 10 ns edge of a load switch
+Istep VOUT 0 pwl(0 0 4u 0 4.01u 30m)
+.control
+set num_threads=1
+set filetype=binary
+save v(VOUT) v(LX1) v(LX2) v(VIN) v(xdut.vmax) v(ref_src) v(xdut.st_idle) v(xdut.st_chgl) v(xdut.st_ltoc) v(xdut.st_ltov) v(xdut.st_ctol) v(xdut.st_disl) i(lcoil) v(xdut.hsc) v(xdut.lsc) v(xdut.xdamper.mida) v(xdut.xdamper.midb) v(xdut.damp_h)
+tran 1n 10u 0 2n
+rusage time
+write wave.raw
+.endc
+.end

@@ -1,0 +1,18 @@
+Varirail held at 0.8 V, 10 then 30 mA heavy
+.param vref=0.8
+.param heavy=1 en=1
+.param vin_v={vdd} iload=10m vout_start={vref}
+Vref ref_src 0 {vref/4}
+.include benches/board.inc
+
+* 20 mA more from 6 us, with the 10 ns edge of a load switch
+Istep VOUT 0 pwl(0 0 6u 0 6.01u 20m)
+.control
+set num_threads=1
+set filetype=binary
+save v(VOUT) v(LX1) v(LX2) v(VIN) v(xdut.vmax) v(ref_src) v(xdut.st_idle) v(xdut.st_chgl) v(xdut.st_ltoc) v(xdut.st_ltov) v(xdut.st_ctol) v(xdut.st_disl) i(lcoil) v(xdut.hsc) v(xdut.lsc) v(xdut.xdamper.mida) v(xdut.xdamper.midb) v(xdut.damp_h)
+tran 1n 10u 0 2n
+rusage time
+write wave.raw
+.endc
+.end

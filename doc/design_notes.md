@@ -620,3 +620,72 @@ Conduction (1.46 mW) and gate charge (1.59 mW) are nearly equal, which is where 
 for a switch of a given kind, so the switch and driver sizes were not changed; a re-balance would move the
 total by a few tenths of a milliwatt and would have redrawn the core. The loss that does not depend on the
 switches, the coil at 5.1 mW, is what the direct buck charge addresses.
+
+## The window, the valley loop and the zones
+
+The window now follows the pulse of the range in use. The tops were measured at tt, 10 mA, heavy, 2.8 V in, on
+a probe copy of the top with the HI comparator's input grounded, so that nothing cut a pulse short (a scratch
+deck, not kept). A full pulse rose 114, 80 and 29 mV above LO at 0.8, 1.2 and 3.0 V, and 23 mV at 3.3 V from
+2.5 V in, about 92 mV·V / VOUT. With LO at 0.83 % below the reference and HI at 11 % above it, the mean output
+was +46, +25, -18 and -25 mV at those points, and HI sat far above the pulse at 3.0 V, which is why the
+output trailed a falling reference by up to 240 mV and downstep_settle was 21.5 to 21.8 us.
+
+Each comparator now has its own string, and a current sets a fixed offset on top of the string's ratio. The
+rule is given beside the devices in spice/divider.sp. LO sits 10 mV (light) or 31 mV (heavy) below VREF, and HI
+at 0.970 VREF plus 108 mV (light) or 144 mV (heavy). The heavy LO puts the 10 mA pulse at 1.2 V astride the
+reference, and the negative slope of HI follows the top as it falls with the output. The window bench prints
+LO, HI and the height of the window at 0.8, 1.2 and 3.3 V in both ranges.
+
+The first cut took the offset currents from the limit_ref diode, that is from iref. The window bench then gave
+heavy HI at 0.8 V of 127, 184 and 73 mV above the reference at tt, ss_cold and ff_hot, and the light window at
+3.3 V at ff_hot had HI 36 mV below LO. iref is a Vgs over rppd and the offsets are that current times rhigh, so
+the two resistor kinds and the Vgs did not cancel. A second try with LO's slope raised to 0.9 % of VREF narrowed
+the light window at 3.3 V to nothing and was dropped. The offsets now come from half of VDDL held across an
+rhigh resistor by a small loop in the divider block, so each is a ratio of rhigh resistors times VDDL. The
+window bench gives heavy HI at 0.8 V of 126, 116 and 134 mV above the reference at tt, ss_cold and ff_hot, which
+is the VDDL of each corner (1.2, 1.1 and 1.3 V). The loop's stability is not shown yet and stands with the
+other loops in the pending list (stability).
+
+| run (tt) | before | after |
+|---|---|---|
+| downstep settle_us | 21.53 | 4.05 |
+| steady_12 mean, 10 mA then 30 mA, mV | | -21.8 |
+| efficiency eta_pct, extracted and schematic | 71.85, 71.77 | 71.71, 71.52 |
+
+A heavy pulse that ends at zero carries at most half the peak times VIN / (VIN + VOUT), so above about 1.2 V
+the heavy range cannot carry 40 mA on such pulses. After a pulse that ended at zero with LO still asserted,
+the machine now enters a valley loop: LtoC ends at a valley and returns to ChgL while LO holds, and ends at zero
+as usual once LO falls. In the buck-boost sequence ls_cmp senses the valley through a second load resistor that
+VALLEY switches in (selv). The first valley trip, -15 mV (90 mA), let the coil fall to 67 mA, because an LtoC
+of the loop lasts at least its blank, the comparator delay and a dead time, about 25 ns, in which the current
+falls by about 30 mA. In the load step at 2.5 V out that gave a mean coil current of 79 mA and an output 87 mV
+low at 40 mA. The trip now sits near the peak (-19 mV heavy, -6.6 mV light at tt), so LtoC ends as soon as
+its blank allows.
+
+The zones come from zone_cmp. A direct charge runs only in the valley loop. In the buck zone ChgL turns on M1 and
+M4, and M4 stays on through the dead times of the loop. In the boost zone LtoC turns on M1 and M4, ends by hs_cmp
+as the M1 current falls, at the valley level of REFH (selvh) or at zero with REFH at VIN, and M1 stays on. The
+zone is taken only in the dead time of Idle or after a zero exit, from samples that the dead time has frozen.
+
+The buck threshold was first 0.75 VIN. In the step from 0.9 to 3.0 V at 2.5 V in, the loop took the buck zone
+near 1.8 V and held it while the output rose, and the direct ChgL stalled at 2.46 V: with 0.35 V dropped in the
+coil, M1 and M4 at 120 mA, its current no longer reached the peak, and the machine stayed in ChgL for the rest of
+the run (settle_us 999). The buck threshold is now 0.6 VIN, and the valley drops as soon as the zone inputs
+leave the held zone, so the loop ends at zero and the new zone is taken with no switch held.
+
+zone_cmp filtered its VIN tap over 2.5 us against the 200 kHz input ripple. At power-up that tap lagged VIN for
+several us, so in the steady_30 run (3.0 V out from 2.8 V in, a ratio of 1.07) BOOST stayed asserted until
+about 7 us, the first valley loop took the boost zone, and its direct LtoC, with 0.5 V against the current,
+fell only from 119 to 57 mA in 259 ns before HI ended it in LtoV, CtoL and DisL (12 such entries, tt). The VIN
+tap is now filtered over 0.8 us like the output taps, and every zone_cmp row stays met at the three corners.
+
+Yosys reports a logic loop through the zone latch and the valley sample. The two latches are open in
+complementary phases, the sample outside the dead time and the zone inside it, so the loop cannot run except
+for the gate delay in which a dead time begins.
+
+| run (tt) | mean output error, mV | note |
+|---|---|---|
+| load_heavy_12, buck-boost valley loop only | 50.2 | |
+| load_heavy_12, buck zone | 31.8 | |
+| load_heavy_33 at 2.5 V in, buck-boost valley loop only | 314 | 30 mA swings of 30 and 18 ns, overheads of the same size |
+| load_heavy_33 at 2.5 V in, boost zone | 38.2 | |
