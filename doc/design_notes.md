@@ -670,8 +670,11 @@ zone is taken only in the dead time of Idle or after a zero exit, from samples t
 The buck threshold was first 0.75 VIN. In the step from 0.9 to 3.0 V at 2.5 V in, the loop took the buck zone
 near 1.8 V and held it while the output rose, and the direct ChgL stalled at 2.46 V: with 0.35 V dropped in the
 coil, M1 and M4 at 120 mA, its current no longer reached the peak, and the machine stayed in ChgL for the rest of
-the run (settle_us 999). The buck threshold is now 0.6 VIN, and the valley drops as soon as the zone inputs
-leave the held zone, so the loop ends at zero and the new zone is taken with no switch held.
+the run (settle_us 999). The valley now drops as soon as the zone inputs leave the held zone, so the loop ends
+at zero and the new zone is taken with no switch held. With that and the buck threshold at 0.6 VIN the step
+stalled the same way at 2.46 V, because zone_cmp filters its output tap over 0.65 us against the switching
+ripple, so on an output rising at about 1 V/us BUCK fell some 0.65 V late. The buck threshold is now 0.49 to
+0.51 VIN, where a direct ChgL still has about 0.2 V of drive left after that lag at 2.5 V in.
 
 zone_cmp filtered its VIN tap over 2.5 us against the 200 kHz input ripple. At power-up that tap lagged VIN for
 several us, so in the steady_30 run (3.0 V out from 2.8 V in, a ratio of 1.07) BOOST stayed asserted until
