@@ -692,3 +692,24 @@ for the gate delay in which a dead time begins.
 | load_heavy_12, buck zone | 31.8 | |
 | load_heavy_33 at 2.5 V in, buck-boost valley loop only | 314 | 30 mA swings of 30 and 18 ns, overheads of the same size |
 | load_heavy_33 at 2.5 V in, boost zone | 38.2 | |
+
+The direct buck charge runs on demand only, in the valley loop. A steady buck pulse at 1.2 V from 2.8 V lifts
+the output about 190 mV at 10 mA, twice the heavy window's height there, while with the buck-boost pulse centred
+the steady_12 run (tt, 10 mA to 6 us and 30 mA after) held the mean 21.5 mV below 1.2 V with no LtoV, CtoL or
+DisL. A steady buck charge was not run. At 20 mA the efficiency run never enters the valley loop (53 Idle
+entries for 54 ChgL after 10 us at tt), so the buck charge does not move the efficiency rows; they moved from
+71.85 to 71.71 % (extracted) and from 71.77 to 71.52 % (schematic) at tt with the window alone.
+
+### Blocks of the valley loop
+
+- zone_cmp: a ripple pulse of the first bench had rise plus fall equal to its period, so ngspice dropped the
+  period and no ripple was applied; the sawtooth now has a 10 ns top and the bench prints the ripple it applied.
+  Hysteresis designed at 3.5 % measured 4.5 % at ss_cold on the slow triangle, from the filter lag and the
+  comparator's slew, so it is designed at 3 %.
+- ls_cmp: the valley load resistors first hung on da through switches at their far ends, so they loaded da at all
+  times and the zero delays grew by about 0.8 ns at tt; the switches now sit at da.
+- limit_ref: steering sink current away from REPH could not place the light valley at three quarters of the
+  peak, because the falling trip of hs_cmp sits about 18 mA below the rising one from its hysteresis and delay;
+  two fingers are added to REPH in the valley and five heavy ones taken away. With the 1 um REFH pass switch
+  REFH settled in 10.8 ns at ss_cold; the switch is now 2 um (8.05 ns), since 4 um moved the peak trips by up to
+  0.83 mA.
