@@ -35,6 +35,38 @@ converter benches simulate; the efficiency bench also runs the schematic of the 
 
 ## Results
 
+### The window, the valley loop and the zones
+
+The figures in this part are from commit 1f3b1a4, which adds the window that follows the pulse, the valley
+loop, the zones and the load benches. Its clean-clone CI run (`bash .ci/run` in a folder whose name holds
+capitals, empty HOME, 8 cores) was still running when this table was written. The converter figures below
+are those of its runs that had ended, read from their command logs. The block figures are `signoff sim`
+runs of the same circuit at each corner. Every figure is from the extracted core with every other block as
+its schematic, unless it says schematic.
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| eta_pct at 1.2 V, 20 mA, 2.8 V in, extracted and schematic | 70 (tt), 60 % | 71.43, 71.40 | 71.81, 71.81 | 69.51, 69.53 |
+| step settle, 0.9 to 3.0 V at 2.5 V in, 10 mA | 20 us | 5.07 | | 5.15 |
+| downstep settle, 3.0 to 1.2 V at 2.8 V in, 10 mA | 20 us | 4.08 | | 4.04 |
+| ripple, 1.2 V, 3.0 V in, 5 mA, light | 100 mVpp | | 15.1 | 13.5 |
+| track error at 0.8 and 3.3 V | 80 mV | 21.8, 27.0 | 20.7, 27.0 | 18.7, 30.0 |
+| LO against 1.2 V, light and heavy (window bench) | -20 to 0, -40 to -25 mV | -10.2, -32.5 | -9.2, -30.1 | -11.5, -35.0 |
+| window height, heavy, at 0.8, 1.2 and 3.3 V | see signoff/varirail.toml | 158, 148, 90 | 146, 136, 77 | 169, 159, 100 |
+| window height, light, at 0.8, 1.2 and 3.3 V | see signoff/varirail.toml | 98, 88, 28 | 90, 79, 20 | 106, 95, 36 |
+| zone_cmp BUCK trips, VOUT/VIN rising and falling | 0.475 to 0.525 | 0.512, 0.490 | 0.513, 0.488 | 0.511, 0.491 |
+| zone_cmp BOOST trips, VOUT/VIN rising and falling | 1.1155 to 1.1845 | 1.168, 1.129 | 1.169, 1.126 | 1.168, 1.130 |
+| ls_cmp valley trip, heavy and light | -23 to -15.5, -8.5 to -5 mV | -19.0, -6.6 | | |
+
+At tt, before that CI run, single `signoff sim` runs of the same circuit with the buck threshold still at
+0.6 VIN, which does not act at these points, gave a mean output error of 66.4 mV at 40 mA heavy and 3.3 V out
+from 3.0 V in, and 12.9 and 10.8 mV at 10 mA light and 2.5 and 3.3 V out from 2.5 V in, against 80 mV; the
+steady runs at 1.2 V and 3.0 V (10 mA, then 30 mA) entered no LtoV, CtoL or DisL after 4 us. The other load
+benches and all three corners are left to the CI run. The valley rows of ls_cmp at ss_cold and ff_hot have not
+been run since the valley trip was moved to the peak. doc/design_notes.md ("The window, the valley loop and the zones") gives the runs that led here.
+
+### The circuit before the window and the zones
+
 Every figure below is from one `bash .ci/run` of commit 5b668b4 on a clean clone in a folder whose name holds
 capitals, with an empty HOME (52 minutes on 8 cores, exit 0), from `signoff run signoff/varirail.toml`. Commit
 d8169df after it changes how the converter runner parses the deck's tran line, with the same attempts, and
