@@ -713,3 +713,8 @@ entries for 54 ChgL after 10 us at tt), so the buck charge does not move the eff
   two fingers are added to REPH in the valley and five heavy ones taken away. With the 1 um REFH pass switch
   REFH settled in 10.8 ns at ss_cold; the switch is now 2 um (8.05 ns), since 4 um moved the peak trips by up to
   0.83 mA.
+
+One race is left open for the arbitration of LO. If LO falls within a comparator delay of a valley trip, the
+valley select has dropped before the exit is sampled, so the exit reads as a zero exit with the coil still near
+its valley, and the machine enters Idle; the clamps then carry that current down to zero. Every other valley
+exit returns to ChgL even if LO or EN has fallen, since the coil still holds current.
