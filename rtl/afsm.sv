@@ -36,7 +36,7 @@ module afsm (
   input  logic ack2,    // gate of M2 is on
   input  logic dack,    // dead delay line acknowledge
   input  logic back,    // blank delay line acknowledge
-  input  logic buck,    // zone_cmp: output below about 0.75 VIN
+  input  logic buck,    // zone_cmp: output below about 0.5 VIN
   input  logic boost,   // zone_cmp: output above about 1.15 VIN
   output logic on1,
   output logic on2,
