@@ -184,8 +184,10 @@ module afsm (
   assign damp = idle & ~dead;
 
   // Comparator references
-  // REFH at the peak in ChgL, at the valley in the boost LtoC while LO holds, else at VIN for a zero exit
-  assign selh = ~disl & ~(ltoc & boost_on & ~(lo & en));
+  // REFH at the peak in ChgL, at the valley in the boost LtoC while the valley holds, else at VIN for a zero
+  // exit. The valley, not LO alone, decides: once the zone inputs leave the held zone the valley drops, and
+  // REFH must then leave the peak level, which hs_cmp would meet at once in a falling LtoC current.
+  assign selh = ~disl & ~(ltoc & boost_on & ~valley);
   assign sell = ctol;
 
   // Blank starts once the state's sense switch gate is on
