@@ -84,7 +84,10 @@ Xlssell SELL SELLB OFF SELL_H SELL_HB VDDL VIN VSS level_shift
 Xlsselv SELV SELVB OFF SELV_H SELV_HB VDDL VIN VSS level_shift
 Xlsselvh SELVH SELVHB OFF SELVH_H SELVH_HB VDDL VIN VSS level_shift
 Xlsheavy HEAVY HEAVYB OFF HEAVY_H HEAVY_HB VDDL VIN VSS level_shift
-Xlsdamp DAMP DAMPB OFF DAMP_H DAMP_HB VDDL VMAX VSS level_shift
+* The damper's shifter takes DAMP on its inverted side, so that its forced-off state (OUTB high) closes the damper
+* while por holds OFF: the coil and both switching nodes otherwise float with every switch off until the
+* machine's first Idle, an undamped LC that stopped transients at the VDDL ramp with "timestep too small"
+Xlsdamp DAMPB DAMP OFF DAMP_HB DAMP_H VDDL VMAX VSS level_shift
 
 * gate drivers, PMOS switches take the inverted output
 Xdrv1 LS1B G1 VIN VSS driver_g1
