@@ -48,7 +48,8 @@ while range_index < 2
     alter vref dc = $&quarter
     alter vheavy dc = $&heavy_v
     alter vheavyb dc = $&heavyb_v
-    tran 1n 21u
+    * 5 ns steps on a ramp of 35 mV/us at the output: under 0.05 mV at FB between points, which meas interpolates
+    tran 5n 21u
 
     * thresholds of LO and HI, averaged over both directions, against the output target
     let lo_up = 0

@@ -567,6 +567,27 @@ minutes. There the light-range down-step at ss_cold stopped at 5.925 us and then
 third attempt, and every run took more CPU per simulated us than in the run of 48c09ea (19 against 15 s for the
 extracted efficiency run at tt), so the two CI times do not compare the windows alone.
 
+**The coil floated from power-up to the first Idle.** Until por released the machine, the damper's level
+shifter sat in its forced-off state with its output low, so every switch and the damper were off and LX1 and
+LX2 floated together at about 1.74 V (2.5 V in, ss_cold), held only by leakage, with the coil between them as
+an undamped LC. At the end of the VDDL ramp the shifters of DAMP and SELH flip from that state, and the step
+run at ss_cold stopped there at 1.81267 us in its first two attempts in the clean-clone CI run of 1f3b1a4; the
+step run at tt (1.785 us), the steady run at 0.8 V and the heavy-load run at 3.0 V in (ss_cold, 1.819 and 1.823
+us) and the extracted efficiency run at ff_hot (1.767 us) stopped at the same instant. A debug run of the step
+deck to 1.95 us at ss_cold without the PGND to LX1 Schottky ran through, which pointed at the floating node and
+not at the clamp's knee. The damper's shifter now takes DAMP on its inverted side and drives the damper from
+its other output, so the shifter's forced-off state closes the damper while por holds OFF and its reset state
+matches the Idle that the machine starts in, with no flip at the release. With that change the same deck ran to
+1.95 us in its first attempt at ss_cold, with the damper closed from 0.6 us on and LX1 and LX2 held together
+(debug run outside CI, extracted core). The damper only joins LX1 and LX2 through about 470 Ohm, so no switch
+or supply current flows through it while VDDL is invalid.
+
+**The window bench ran at 1 ns.** Its six transients of 21 us took the print step of 1 ns as their maximum
+step, 21,000 points each and about 75 s a sample, 23 runs a CI. At 5 ns the output ramp of 35 mV/us moves FB
+by under 0.05 mV between points, which meas interpolates: every figure moved by at most 0.002 mV (LO input
+offset -0.1305 to -0.1303 mV, heavy height at 0.8 V 158.43 to 158.42 mV) with 4,300 points a transient
+(window bench at tt, schematic, before and after).
+
 **The block benches ran at their print step.** ngspice takes the print step as the maximum step when none is
 given, so the trip bench ran 4.3 us at 0.1 ns and took 41.6 s a run, 23 runs a CI. With a 0.5 ns maximum step
 it takes 8.9 s and the trip currents move by 0.04 mA (35.58 to 35.55 mA light, 117.93 to 117.89 mA heavy, tt,
