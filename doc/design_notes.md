@@ -735,6 +735,15 @@ entries for 54 ChgL after 10 us at tt), so the buck charge does not move the eff
   REFH settled in 10.8 ns at ss_cold; the switch is now 2 um (8.05 ns), since 4 um moved the peak trips by up to
   0.83 mA.
 
+**REFH stayed at the peak level in a boost LtoC after the valley dropped.** selh held REFH on its replica level
+in a boost LtoC while LO and EN held, but the valley also drops when the zone inputs leave the held zone. selvh
+then took REFH from the valley level back to the peak level, which hs_cmp meets at once on a falling M1
+current, so the LtoC would have ended at once and read as a zero exit with the coil near its peak. This was
+found by reading afsm against the state table, not in a run. selh now follows the valley itself, so REFH goes
+to VIN and the running LtoC ends at zero. The heavy-load run at 3.3 V from 2.5 V in, which runs the boost
+zone's valley loop, gave a mean error of 49.8 mV with the change against 57.5 mV in the CI run of 1f3b1a4, with
+no stale exit (load_heavy_33, tt, extracted, run outside CI).
+
 One race is left open for the arbitration of LO. If LO falls within a comparator delay of a valley trip, the
 valley select has dropped before the exit is sampled, so the exit reads as a zero exit with the coil still near
 its valley, and the machine enters Idle; the clamps then carry that current down to zero. Every other valley
