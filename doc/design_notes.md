@@ -741,7 +741,8 @@ then took REFH from the valley level back to the peak level, which hs_cmp meets 
 current, so the LtoC would have ended at once and read as a zero exit with the coil near its peak. This was
 found by reading afsm against the state table, not in a run. selh now follows the valley itself, so REFH goes
 to VIN and the running LtoC ends at zero. The heavy-load run at 3.3 V from 2.5 V in, which runs the boost
-zone's valley loop, gave a mean error of 49.8 mV with the change against 57.5 mV in the CI run of 1f3b1a4, with
+zone's valley loop, gave a mean error of 49.8 mV with this change and the power-up damper of "Run time" against
+57.5 mV in the CI run of 1f3b1a4, with
 no stale exit (load_heavy_33, tt, extracted, run outside CI).
 
 One race is left open for the arbitration of LO. If LO falls within a comparator delay of a valley trip, the
