@@ -79,7 +79,10 @@ Xlsg3 ON3 ON3B OFF LS3 LS3B VDDL VIN VSS level_shift
 Xlsg4n ON4 ON4B OFF LS4N LS4NB VDDL VMAX VSS level_shift
 Xlsg4p ON4 ON4B OFF LS4P LS4PB VDDL VMAX VSS level_shift
 Xlsg5 ON5 ON5B OFF LS5 LS5B VDDL VMAX VSS level_shift
-Xlsselh SELH SELHB OFF SELH_H SELH_HB VDDL VIN VSS level_shift
+* SELH is high in the Idle that the machine starts in, so its shifter also takes it on the inverted side: a
+* shifter whose forced-off state differs from the machine's reset state flips as its tail comes up with the
+* slow enable, and the latch crosses its metastable point slowly; that stopped the transient at the release
+Xlsselh SELHB SELH OFF SELH_HB SELH_H VDDL VIN VSS level_shift
 Xlssell SELL SELLB OFF SELL_H SELL_HB VDDL VIN VSS level_shift
 Xlsselv SELV SELVB OFF SELV_H SELV_HB VDDL VIN VSS level_shift
 Xlsselvh SELVH SELVHB OFF SELVH_H SELVH_HB VDDL VIN VSS level_shift

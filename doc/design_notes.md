@@ -582,6 +582,17 @@ matches the Idle that the machine starts in, with no flip at the release. With t
 (debug run outside CI, extracted core). The damper only joins LX1 and LX2 through about 470 Ohm, so no switch
 or supply current flows through it while VDDL is invalid.
 
+**The SELH shifter flipped at the release.** With the damper closed from power-up, the light run at ss_cold and
+2.8 V in still stopped at 1.81955 us in the clean-clone CI run of d570a44. A debug run of its deck to 1.9 us
+showed the coil held, and the SELH level shifter crossing its metastable point at that instant: SELH is high
+in the Idle that the machine starts in, the shifter's forced-off state gives a low output, and as por
+released OFF the shifter's tail came up with its slow enable, so the latch flipped slowly with both sides near
+mid-rail. SELH now enters its shifter on the inverted side as DAMP does, so the forced-off state gives SELH_H
+high and SELH_HB low, which is the reset state, and no shifter flips at the release (the others are low in
+reset and in the forced state; HEAVY rises 0.2 us later with a 1 ns edge). The same deck then ran to 1.9 us
+in its first attempt (14 s of CPU, ss_cold, extracted core, run outside CI). While OFF holds, hs_cmp's ZERO
+input is low and limit_ref selects its replica, and neither is used before the release.
+
 **The window bench ran at 1 ns.** Its six transients of 21 us took the print step of 1 ns as their maximum
 step, 21,000 points each and about 75 s a sample, 23 runs a CI. At 5 ns the output ramp of 35 mV/us moves FB
 by under 0.05 mV between points, which meas interpolates: every figure moved by at most 0.002 mV (LO input
