@@ -213,16 +213,18 @@ wire loads, which are not built yet. "Pending" names a part of the project that 
      - An open damper holds about 4 V across the coil in either polarity, and an NMOS alone does not conduct
        at an Idle common mode near 2.9 V.
      - Device overstress; a damper that does not conduct
-     - Two transmission gates with the resistor between them, the middle held near VMAX/2 while open.
+     - Two transmission gates with the resistor between them, the middle held near VMAX/2 while open. The
+       damper's level shifter is closed in its forced-off state, so the coil is held from power-up to the
+       first Idle.
      - lx_damper bench rows damper_vds_pos, damper_vds_neg, damper_ron_low, damper_ron_mid,
        damper_ron_high; damper_vds_* rows of the converter benches.
    * - R4.3
      - HI sat a fixed 11% above the reference, below a heavy pulse at 0.8 V and 330 mV above the output at
        3.0 V, so LtoV, CtoL and DisL ran in steady state at low output and downstep_settle was 21.5 to 21.8 us.
      - Slow downward tracking, chatter at low output
-     - Each window comparator has its own divider string with a fixed offset current from the limit_ref
-       diode, switched by HEAVY. LO centres the heavy pulse at 1.2 V and HI falls with the output as the top
-       of a pulse does.
+     - Each window comparator has its own divider string with a fixed offset, half of VDDL held across an
+       rhigh resistor by a small loop in the divider, switched by HEAVY. LO centres the heavy pulse at 1.2 V
+       and HI falls with the output as the top of a pulse does.
      - window bench rows window_lo_light, window_lo_heavy and window_height_* at every corner; steady_08,
        steady_12 and steady_30 benches, rows steady_*_guard; downstep bench, row downstep_settle.
    * - DR16
