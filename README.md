@@ -35,90 +35,68 @@ converter benches simulate; the efficiency bench also runs the schematic of the 
 
 ## Results
 
-### The window, the valley loop and the zones
+Every figure below is from one `bash .ci/run` of commit 00fe72d on a clean clone, with an empty HOME, on 8
+cores (96 minutes, exit 0), read from the run folders of `signoff run signoff/varirail.toml`. That
+is longer than the 7200 s that the project's CI allows, and longer than the 30 minutes that the specification
+aims at, which the pending item ci_time records. The drawn core (power_stage, vmax_sel, drivers, level
+shifters) is its Magic extraction with the fingers merged ("extracted"); every other block is its schematic,
+with the state machine in d_cosim. The efficiency bench also runs the schematic of the drawn blocks beside it.
+Where a cell holds two figures they are for the two values that the row's description names, in that order.
+The run ends in SIGNOFF OPEN (not signed off). signoff/pending lists every row that is not met, with its reason.
 
-The figures in this part are from commit 1f3b1a4, which adds the window that follows the pulse, the valley
-loop, the zones and the load benches. Its clean-clone CI run (`bash .ci/run` in a folder whose name holds
-capitals, empty HOME, 8 cores) was still running when this table was written. The converter figures below
-are those of its runs that had ended, read from their command logs. The block figures are `signoff sim`
-runs of the same circuit at each corner. Every figure is from the extracted core with every other block as
-its schematic, unless it says schematic.
-
-| figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| eta_pct at 1.2 V, 20 mA, 2.8 V in, extracted and schematic | 70 (tt), 60 % | 71.43, 71.40 | 71.81, 71.81 | 69.51, 69.53 |
-| step settle, 0.9 to 3.0 V at 2.5 V in, 10 mA | 20 us | 5.07 | | 5.15 |
-| downstep settle, 3.0 to 1.2 V at 2.8 V in, 10 mA | 20 us | 4.08 | | 4.04 |
-| ripple, 1.2 V, 3.0 V in, 5 mA, light | 100 mVpp | | 15.1 | 13.5 |
-| track error at 0.8 and 3.3 V | 80 mV | 21.8, 27.0 | 20.7, 27.0 | 18.7, 30.0 |
-| LO against 1.2 V, light and heavy (window bench) | -20 to 0, -40 to -25 mV | -10.2, -32.5 | -9.2, -30.1 | -11.5, -35.0 |
-| window height, heavy, at 0.8, 1.2 and 3.3 V | see signoff/varirail.toml | 158, 148, 90 | 146, 136, 77 | 169, 159, 100 |
-| window height, light, at 0.8, 1.2 and 3.3 V | see signoff/varirail.toml | 98, 88, 28 | 90, 79, 20 | 106, 95, 36 |
-| zone_cmp BUCK trips, VOUT/VIN rising and falling | 0.475 to 0.525 | 0.512, 0.490 | 0.513, 0.488 | 0.511, 0.491 |
-| zone_cmp BOOST trips, VOUT/VIN rising and falling | 1.1155 to 1.1845 | 1.168, 1.129 | 1.169, 1.126 | 1.168, 1.130 |
-| ls_cmp valley trip, heavy and light | -23 to -15.5, -8.5 to -5 mV | -19.0, -6.6 | | |
-
-At tt, before that CI run, single `signoff sim` runs of the same circuit with the buck threshold still at
-0.6 VIN, which does not act at these points, gave a mean output error of 66.4 mV at 40 mA heavy and 3.3 V out
-from 3.0 V in, and 12.9 and 10.8 mV at 10 mA light and 2.5 and 3.3 V out from 2.5 V in, against 80 mV; the
-steady runs at 1.2 V and 3.0 V (10 mA, then 30 mA) entered no LtoV, CtoL or DisL after 4 us. The other load
-benches and all three corners are left to the CI run. The valley rows of ls_cmp at ss_cold and ff_hot have not
-been run since the valley trip was moved to the peak. doc/design_notes.md ("The window, the valley loop and the zones") gives the runs that led here.
-
-### The circuit before the window and the zones
-
-Every figure below is from one `bash .ci/run` of commit 5b668b4 on a clean clone in a folder whose name holds
-capitals, with an empty HOME (52 minutes on 8 cores, exit 0), from `signoff run signoff/varirail.toml`. Commit
-d8169df after it changes how the converter runner parses the deck's tran line, with the same attempts, and
-the commits after that change documents and the pending list only. The drawn core (power_stage, vmax_sel, drivers, level shifters)
-is its Magic extraction with the fingers merged ("extracted"). Every other block, lx_damper included, is its
-schematic, with the state machine in d_cosim. The efficiency bench also runs the schematic of the drawn blocks
-beside it ("schematic"). signoff/pending lists every row that is not met, with its reason, and the run ends in
-SIGNOFF OPEN with 79 of 104 items passing. Every drawn block's own configuration ends in SIGNOFF PASS.
-
-| row | figure | limit | tt | ss_cold | ff_hot |
+| row | figure (bench.figure) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| efficiency_tt, efficiency | eta_pct at 1.2 V, 20 mA, 2.8 V in, extracted | 70 (tt), 60 % | 71.85 | 72.15 | 69.84 |
-| efficiency_schematic_tt, efficiency_schematic | the same, schematic | 70 (tt), 60 % | 71.77 | 71.95 | 69.95 |
-| efficiency_stretch | extracted, printed only | 75 % | 71.85 | | |
-| step_settle | 0.9 to 3.0 V at 2.5 V in, 10 mA | 20 us | 11.63 | 12.33 | 11.27 |
-| ripple | 1.2 V, 3.0 V in, 5 mA, light | 100 mVpp | 14.5 | 15.6 | 13.8 |
-| idle_current | light and heavy | 300 uA | 223.9, 250.8 | | |
-| track_tt, track | error at 0.8 and 3.3 V, 10 mA | 80 mV | 37.9, 23.7 | 36.3, 25.2 | 38.8, 24.8 |
-| bias_startup | 1 and 100 us ramps | 5 us | 0.81, 0 | 1.04, 0 | 0.71, 0 |
-| psrr_transistor | 200 kHz on the output below 50 mV on a 2.8 V input, 1.2 V, 20 mA | 20 dB | 38.2 | 35.4 | 39.8 |
-| window_pickup_lo, window_pickup_hi | ripple across LO and HI, share of VIN | 0.5 % | 0.070, 0.068 | 0.112, 0.108 | 0.043, 0.042 |
-| ring_light, ring_efficiency | LX1 minus LX2 after 100 ns of Idle, 1 mA light and efficiency run | 50 mVpp | 0.87, 1.65 | 0.74, 0.18 | 1.90, 1.18 |
-| idle_edges_* | hs_cmp and ls_cmp edges in Idle after 100 ns | 0 | 0 | 0 | 0 |
-| damper_vds_* | worst damper switch in the efficiency, ripple, step and ring runs | 3.3 V | 2.76 | 3.06 | 2.46 |
-| trip_heavy, trip_light | trip current at the hs_cmp output | 102 to 138, 34 to 46 mA | 118.3, 40.1 | 118.0, 40.6 | 116.2, 39.1 |
-| downstep_settle | 3.0 to 1.2 V at 2.8 V in, 10 mA | 20 us | 21.53 | 21.87 | 21.69 |
-| downstep_disl_end | current left at the end of DisL | 6 mA | 0.62 | 5.08 | 5.59 |
-| downstep_light_settle | 3.3 to 0.8 V at 2.5 V in, 5 mA, light | 19 us | 15.23 | 14.48 | 13.97 |
-| light_mean | 1.2 V, 10 mA, light, 2.8 V in | 80 mV | 9.9 | 9.8 | 10.6 |
-| dead_delay, blank_delay | delay lines after a 1 ns gap | 1.2 to 1.8, 8 to 15 ns | 1.42, 11.82 | 1.71, 14.68 | 1.31, 9.94 |
-| hs_zero_early | DisL zero of hs_cmp | -10 to -4 mV | -6.16 | -5.33 | -7.44 |
-| window_lo, window_hi | LO and HI against 1.2 V | -20 to 0, 90 to 180 mV | -9.7, 132.7 | -9.3, 132.6 | -10.4, 133.0 |
-| vds_efficiency, vds_step | worst drain-source voltage of M1 to M5 and the damper | 3.3 V | 3.31, 3.46 | 3.36, 3.52 | 3.24, 3.37 |
-| vds_ripple, vds_track, vds_light | the same | 3.3 V | 3.23, 3.31, 3.06 | 3.42, 3.07, 3.21 | 3.20, 3.43, 3.03 |
-| lx_beyond_track | LX beyond the rails at 3.3 V out | 0.6 V | 0.49 | 0.55 | 0.41 |
-| clamp_m3_vds | M3 with 140 mA through the clamp, 3.0 V in | 3.3 V | 3.55 | 3.60 | 3.50 |
-| attempts_* | transient attempts, worst converter run | 1 | 2 (psrr) | 3 (light, downstep_light) | 1 |
+| efficiency_tt, efficiency | eta_pct at 1.2 V, 20 mA, 2.8 V in, extracted (efficiency.eta_pct) | 70 (tt), 60 % | 71.43 | 71.82 | 69.53 |
+| efficiency_schematic_tt, efficiency_schematic | the same, schematic (efficiency.schematic_eta_pct) | 70 (tt), 60 % | 71.40 | 71.76 | 69.53 |
+| step_settle | 0.9 to 3.0 V at 2.5 V in, 10 mA, heavy (step.settle_us) | 20 us | 5.04 | 5.23 | 5.15 |
+| ripple | 1.2 V, 3.0 V in, 5 mA, light (ripple.ripple_mvpp) | 100 mVpp | 14.0 | 15.1 | 13.5 |
+| track_tt, track | error at 0.8 and 3.3 V, 10 mA, heavy (track.error_mv) | 80 mV | 21.8, 27.0 | 20.6, 27.0 | 18.7, 30.0 |
+| downstep_settle | 3.0 to 1.2 V at 2.8 V in, 10 mA, heavy (downstep.settle_us) | 20 us | 4.08 | 16.18 | 4.05 |
+| downstep_light_settle | 3.3 to 0.8 V at 2.5 V in, 5 mA, light (downstep_light.settle_us) | 19 us | 15.46 | 14.54 | 14.20 |
+| psrr_transistor | 200 kHz on the output below 50 mV on a 2.8 V input (psrr.psrr_db) | 20 dB | 37.9 | 38.6 | 34.1 |
+| load_light_12_mean, light_mean | 1.2 V, 10 mA, light, 2.5 and 2.8 V in (light.error_mv) | 80 mV | 8.3, 6.9 | 6.6, 6.3 | 9.0, 8.1 |
+| load_heavy_12_mean | 1.2 V, 40 mA, heavy, 2.5 V in (load_heavy_12.error_mv) | 80 mV | 34.8 | 46.0 | 34.6 |
+| load_heavy_33_mean, load_heavy_33_vin30_mean | 3.3 V, 40 mA, heavy, 2.5 and 3.0 V in (load_heavy_33.error_mv) | 80 mV | 52.4, 66.7 | 59.8, 78.7 | 41.8, 130.2 |
+| load_step_mean | 2.5 V, 10 to 40 mA, heavy, 2.5 V in, after the step (load_step.error_mv) | 80 mV | 77.9 | 121.2 | 100.8 |
+|  | lowest output after the step (load_step.vout_min_v) |  | 2.403 | 2.348 | 2.377 |
+| load_light_25_mean | 2.5 V, 10 mA, light, 2.5 V in (load_light_25.error_mv) | 80 mV | 12.7 | 13.8 | 31.2 |
+| load_light_33_mean | 3.3 V, 10 mA, light, 2.5 V in (load_light_33.error_mv) | 80 mV | 9.6 | 8.7 | 13.7 |
+| steady_08_guard | LtoV, CtoL, DisL after 4 us, 0.8 V, 10 then 30 mA (steady_08.entries_guard) | 0 | 0 | 0 | 0 |
+| steady_12_guard | the same at 1.2 V (steady_12.entries_guard) | 0 | 0 | 0 | 0 |
+| steady_30_guard | the same at 3.0 V (steady_30.entries_guard) | 0 | 0 | 0 | 0 |
+| ring_light | LX1 minus LX2 after 100 ns of Idle, 1 mA, light (ring.ring_mvpp) | 50 mVpp | 0.87 | 0.73 | 1.89 |
+| trip_heavy, trip_light | peak trip at the hs_cmp output (trip.trip_heavy_ma) | 102 to 138, 34 to 46 mA | 118.0 | 117.5 | 115.9 |
+|  |  (trip.trip_light_ma) |  | 39.6 | 40.0 | 38.6 |
+| window_lo_light, window_lo_heavy | LO against 1.2 V (window.lo_light_12_mv) | -20 to 0, -40 to -25 mV | -10.2 | -9.2 | -11.5 |
+|  |  (window.lo_heavy_12_mv) |  | -32.5 | -30.1 | -35.0 |
+| window_height_heavy_* | window height at 0.8, 1.2, 3.3 V, heavy (window.height_heavy_8_mv) | 141 to 194, 98 to 166, 28 to 119 mV | 158 | 146 | 169 |
+|  |  (window.height_heavy_12_mv) |  | 148 | 136 | 159 |
+|  |  (window.height_heavy_33_mv) |  | 90 | 77 | 100 |
+| ls_valley_heavy, ls_valley_light | ls_cmp valley trip (cmp_ls.valley_heavy_mv) | -23 to -15.5, -8.5 to -5 mV | -19.0 | -17.1 | -22.0 |
+|  |  (cmp_ls.valley_light_mv) |  | -6.6 | -5.7 | -8.1 |
+| valley_heavy, valley_light | boost valley of REFH, share of the peak (trip_valley.valley_heavy_pct) | 65 to 85 % | 74.4 | 73.4 | 74.9 |
+|  |  (trip_valley.valley_light_pct) |  | 76.0 | 73.1 | 77.5 |
+| vds_efficiency | worst drain-source voltage, efficiency run (efficiency.vds_max_v) | 3.3 V | 3.31 | 3.36 | 3.24 |
+| vds_step | the same, step run (step.vds_max_v) | 3.3 V | 3.47 | 3.53 | 3.40 |
 
-The damper figures of the lx_damper bench are 30 to 102 ohm for both switches in series from 0.4 to 2.9 V
-common mode, 2.14 to 2.30 V on the worst device with 4 V across the block in either polarity, and 0.14 to
-0.23 uA of leakage over the corners. CPU seconds per simulated us, all attempts of a run included, were 18 to
-20 (efficiency, extracted), 18 to 37 (efficiency, schematic), 27 to 28 (step), 27 to 28 at tt and ff_hot and 46
-at ss_cold (ripple), 9 to 24 (track), 12 to 13 (downstep), 34 to 39 at tt and ff_hot and 56 at ss_cold (light),
-6 to 12 (ring), 15 to 32 (psrr) and 55 to 63 at tt and ff_hot and 71 at ss_cold (downstep_light). A run that
-ngspice stops on its time step is replayed with a tighter reltol around the stop (doc/design_notes.md, "Run
-time"). At ss_cold the light and light-range down-step runs took three attempts, and the schematic efficiency,
-ripple, ring and psrr runs two; the psrr run at tt took two. The mismatch rows (20 samples at tt) give one-sigma offsets of
-1.07 mV (hs_cmp, budget 1.5), 1.48 mV (ls_cmp, 1.5), 0.60 and 0.72 mV (LO and HI, 1.0), and trip currents of
-112.5 to 125.1 mA (heavy) and 37.2 to 43.0 mA (light). `make dr4` gives 70.96% at ss_cold and 2.8 V in on the
-extracted core with the ls_cmp trip of the mismatch sample that favours an early zero, with no stale exit
-(run outside CI, fourth attempt). `make tt` took 25 minutes on 8 cores, shared with that run. The damper, the
-loss split, the crossings and the cascode attempt are in doc/design_notes.md.
+The run took 96 minutes from clone to exit on this machine; the project's CI allows 7200 s. 112 of the 138
+spec items of varirail pass; the other 26 are on the pending list, and every drawn block's own configuration
+ends in SIGNOFF PASS. The mismatch rows (20 samples at tt) give one-sigma figures of 1.07 mV (hs_cmp offset,
+budget 1.5), 1.48 mV (ls_cmp, 1.5), 0.76 and 0.78 mV (LO and HI, 1.0), 1.30 mV (ls_cmp valley, 2), 3.89 mA
+(boost valley of REFH, 4) and 0.0011 of the ratio (zone_cmp BUCK, 0.005). zone_cmp trips at 0.511 to 0.513 and
+0.488 to 0.491 VOUT/VIN (BUCK, rising and falling) and 1.168 to 1.169 and 1.126 to 1.130 (BOOST) over the
+corners. The idle current is 244.7 and 272.3 uA (light, heavy; 300 at tt) and the bias starts in at most 1.04
+us. The stretch row (75 % extracted at tt) is printed at 71.43 % and not met. The steady runs enter no LtoV,
+CtoL or DisL after 4 us at 0.8, 1.2 and 3.0 V at any corner. The unmet load rows (load_step_mean at ss_cold and
+ff_hot, load_heavy_33_vin30_mean at ff_hot), the drain-source rows above 3.3 V (the cascode of DR14 is not in
+the circuit) and the transient attempts are on the pending list with their reasons. Runs that ngspice stopped
+on its time step were replayed by the runner (doc/design_notes.md, "Run time"): the ripple run at tt took five
+attempts, the schematic efficiency run at ss_cold three, and the step, ring, psrr and light-range down-step
+runs at ss_cold two. Converter runs took 7 to 209 CPU seconds per simulated us, most in the valley loop at 3.3
+V from 3.0 V in (108 to 209) and in the load step (72 to 160).
+
+The figures of earlier commits, with the runs that made them, are in doc/design_notes.md and in the history of
+this file.
 
 ## Using it
 

@@ -599,6 +599,19 @@ by under 0.05 mV between points, which meas interpolates: every figure moved by 
 offset -0.1305 to -0.1303 mV, heavy height at 0.8 V 158.43 to 158.42 mV) with 4,300 points a transient
 (window bench at tt, schematic, before and after).
 
+**CI time with the whole load range.** The clean-clone CI run of 1f3b1a4 ran its rows for about 105 minutes on
+this machine and did not end within the 7200 s of the project's CI. A perf profile of a 1 us converter run at
+tt (perf record on ngspice, run outside CI) puts 56% of the CPU in the PSP103 evaluation and about 11% more in
+its pow, log and exp calls; the simulator evaluates 531 transistors at every Newton iteration, 144 of them in
+the twelve level shifters. KLU gave 36.7 s of analysis for 3 us at tt against 36.0 s with the default solver.
+A cycle of a light pulse in the ripple run at ss_cold takes about 700 time points (205 in a 37 ns ChgL, 248 in
+LtoC, 259 in Idle), most of them around the switching edges, and the light valley loop at 2.5 V out runs a
+17 ns ChgL from 16 to 33 mA, near 24 MHz, which is why its runs take 50 to 209 CPU seconds per simulated us.
+With the power-up fixes above and the window bench at 5 ns, the clean-clone CI run of 00fe72d took 96 minutes.
+A lower itl4 (10, 20 and 40 against 400) carried the ripple deck at tt past both of its stops to 13.2 us but
+stopped the downstep deck at ss_cold at 3.447 us, earlier than before (debug runs outside CI), so it is not
+kept. A level shifter with fewer devices and a valley loop with a bounded frequency are the levers left.
+
 **The block benches ran at their print step.** ngspice takes the print step as the maximum step when none is
 given, so the trip bench ran 4.3 us at 0.1 ns and took 41.6 s a run, 23 runs a CI. With a 0.5 ns maximum step
 it takes 8.9 s and the trip currents move by 0.04 mA (35.58 to 35.55 mA light, 117.93 to 117.89 mA heavy, tt,
