@@ -4,8 +4,11 @@
 * include of this file, because the later .param wins.
 .param tone_amplitude=0 tone_frequency=200k
 
+* Power-up times, each a default that a deck can set after the include of this file
+.param vin_start=0 t_vddl=1.6u t_logic=2u t_preset=0.5u t_release=2.5u
+
 * input supply ramps up through its source impedance, board capacitor with ESR
-Vsupply vsupply 0 pwl(0 0 0.5u {vin_v})
+Vsupply vsupply 0 pwl(0 {vin_start} 0.5u {vin_v})
 Vtone vtone vsupply sin(0 {tone_amplitude} {tone_frequency})
 Rsource vtone vboard 50m
 Rboard_esr vboard cboard_top 10m
@@ -14,7 +17,7 @@ Vin_meter vboard VIN 0
 
 * Ramp the logic rail once the input, the preset and the divider have settled, so that por resets
 * the state machine; the board capacitor takes VIN about 1.5 us to settle.
-Vddl_src vddl_src 0 pwl(0 0 1.6u 0 1.8u {vddl})
+Vddl_src vddl_src 0 pwl(0 0 {t_vddl} 0 {t_vddl+0.2u} {vddl})
 Vddl_meter vddl_src VDDL 0
 
 * reference at one quarter through 1 kOhm
@@ -23,8 +26,8 @@ Rref ref_src REF 1k
 * logic pins rise once the logic rail is up, through 1 kOhm, with the 1 ns edge of a logic output:
 * a 100 ns ramp holds the level shifters of HEAVY and EN half-switched for tens of ns and stopped
 * the ss_cold transient there with "timestep too small" (doc/design_notes.md, "Run time")
-Vheavy heavy_src 0 pwl(0 0 1.999u 0 2u {heavy*vddl})
-Ven en_src 0 pwl(0 0 1.999u 0 2u {en*vddl})
+Vheavy heavy_src 0 pwl(0 0 {t_logic-1n} 0 {t_logic} {heavy*vddl})
+Ven en_src 0 pwl(0 0 {t_logic-1n} 0 {t_logic} {en*vddl})
 Rheavy heavy_src HEAVY 1k
 Ren en_src EN 1k
 
@@ -38,8 +41,7 @@ Iload VOUT 0 {iload}
 * Preset the output from the board until t_release, so that every run starts from all nodes at zero
 * and the converter takes over a charged output. Ramp the preset well before por releases the
 * machine, because the divider takes about 0.4 us to settle and an early HI would start CtoL.
-.param t_release=2.5u
-Vpreset preset_src 0 pwl(0 0 0.5u 0 0.8u {vout_start})
+Vpreset preset_src 0 pwl(0 0 {t_preset} 0 {t_preset+0.3u} {vout_start})
 Vpreset_ctl preset_ctl 0 pwl(0 1 {t_release} 1 {t_release+10n} 0)
 Spreset preset_src VOUT preset_ctl 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e12

@@ -26,6 +26,7 @@ HANDOVERS = (("m3", "m4"), ("m1", "m2"), ("m4", "m3"), ("m2", "m1"))
 BENCHES = {
     "efficiency": {"range": "heavy", "idle": True},
     "step": {"range": "heavy", "step": (0.9, 3.0)},
+    "step_settled": {"range": "heavy", "step": (0.9, 3.0)},
     "downstep": {"range": "heavy", "step": (3.0, 1.2)},
     "downstep_light": {"range": "light", "step": (3.3, 0.8)},
     "ripple": {"range": "light"},
@@ -199,6 +200,25 @@ def stale_exits(waves, vddl, peak, after=0.0):
             else:
                 count += abs(current) > FAR_FROM_ZERO * peak
     return int(count)
+
+
+def longest_stay(waves, vddl, state, after):
+    """Longest stay in a state that ends after a time, a stay still open at the end running to the end, in
+    seconds, or None."""
+    time = wave(waves, "time")
+    signal = wave(waves, f"v(xdut.st_{state})")
+    threshold = LOGIC_THRESHOLD * vddl
+    starts = rising_edges(time, signal, threshold)
+    if signal[0] > threshold:
+        starts = np.concatenate(([time[0]], starts))
+    stops = falling_edges(time, signal, threshold)
+    longest = None
+    for start in starts:
+        later = stops[stops > start]
+        stop = float(later[0]) if later.size else float(time[-1])
+        if stop > after and (longest is None or stop - start > longest):
+            longest = stop - float(start)
+    return longest
 
 
 def shortest_state(waves, vddl, after=0.0):
@@ -491,6 +511,11 @@ def bench_figures(bench, waves, vddl, iload=None, start=0.0):
             raise MeasureError(f"reference ends at {target:.3f} V, not {after} V")
         settled = settle_time(time, vout, target, BAND_V, float(crossing[0]))
         figures["settle_us"] = 999.0 if settled is None else settled * 1e6
+        if after > before:
+            longest = longest_stay(waves, vddl, "chgl", float(crossing[0]))
+            if longest is None:
+                raise MeasureError("no ChgL after the step")
+            figures["chgl_max_ns"] = 1e9 * longest
         if bench == "downstep":
             ends = exit_currents(waves, vddl, "disl", after=float(crossing[0]))
             if ends.size == 0:
