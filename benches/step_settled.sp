@@ -11,7 +11,7 @@ Vref ref_src 0 pwl(0 0.225 3u 0.225 3.05u 0.75)
 .control
 set num_threads=1
 set filetype=binary
-save v(VOUT) v(LX1) v(LX2) v(VIN) v(xdut.vmax) v(ref_src) v(xdut.fb) v(xdut.fbh) v(REF) v(xdut.lo) v(xdut.hi) v(xdut.st_idle) v(xdut.st_chgl) v(xdut.st_ltoc) v(xdut.st_ltov) v(xdut.st_ctol) v(xdut.st_disl) i(lcoil) v(xdut.hsc) v(xdut.lsc) v(xdut.xdamper.mida) v(xdut.xdamper.midb) v(xdut.damp_h) v(xdut.buck) v(xdut.boost)
+save v(VOUT) v(LX1) v(LX2) v(VIN) v(xdut.vmax) v(ref_src) v(xdut.fb) v(xdut.fbh) v(REF) v(xdut.lo) v(xdut.hi) v(xdut.st_idle) v(xdut.st_chgl) v(xdut.st_ltoc) v(xdut.st_ltov) v(xdut.st_ctol) v(xdut.st_disl) i(lcoil) v(xdut.hsc) v(xdut.lsc) v(xdut.xdamper.mida) v(xdut.xdamper.midb) v(xdut.damp_h) v(xdut.buck) v(xdut.boost) v(xdut.room)
 tran 1n 25u 0 2n
 rusage time
 write wave.raw

@@ -12,7 +12,8 @@ ibias biasp 0 5u
 xbias biasp biasp vin vin sg13_hv_pmos w=6u l=2u ng=1
 cbias biasp vin 0.2p
 
-* output, a slow triangle over the range, then sweeps across each threshold with ripple
+* output, a slow triangle over the range, then sweeps across each threshold with ripple, then a 1 V/us ramp
+* across the ROOM trip with the ripple over
 * Lower the sweeps by the ripple's mean, because the ripple source only adds.
 * Keep a 10 ns top on the sawtooth, because ngspice drops the period when it equals rise plus fall.
 .param ripple=100m
@@ -20,20 +21,22 @@ cbias biasp vin 0.2p
 vramp ramp 0 pwl(0 0 20u 0 1020u 3.6 1040u 3.6 2040u 0 2060u 0
 + 2061u {0.45*vdd-shift} 2070u {0.45*vdd-shift} 2110u {0.55*vdd-shift} 2115u {0.55*vdd-shift} 2155u {0.45*vdd-shift}
 + 2160u {0.45*vdd-shift} 2161u {1.10*vdd-shift} 2170u {1.10*vdd-shift} 2210u {1.20*vdd-shift} 2215u {1.20*vdd-shift}
-+ 2255u {1.10*vdd-shift} 2260u {1.10*vdd-shift})
-vripple vo ramp pulse(0 {ripple} 2060u 100n 890n 10n 1u)
++ 2255u {1.10*vdd-shift} 2260u {1.10*vdd-shift} 2261u {0.45*vdd} 2265u {0.45*vdd} {2265u+0.3u*vdd} {0.75*vdd}
++ 2270u {0.75*vdd})
+vripple vo ramp pulse(0 {ripple} 2060u 100n 890n 10n 1u 200)
 rvout vo vout 10
 
 * comparators and logic-pin loads
-xdut vin_dut vout buck boost vddl 0 biasp zone_cmp
+xdut vin_dut vout buck boost room vddl 0 biasp zone_cmp
 cbuck buck 0 5f
 cboost boost 0 5f
+croom room 0 5f
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vin) v(vout) v(buck) v(boost) v(vddl) i(vsense) i(vddl) i(vripple)
-tran 10n 2260u 0 200n
+save v(vin) v(vout) v(buck) v(boost) v(room) v(vddl) i(vsense) i(vddl) i(vripple)
+tran 10n 2270u 0 200n
 let vh = v(vddl)[0] / 2
 let ratio = v(vout) / v(vin)
 echo "progress: transient done"
@@ -43,18 +46,31 @@ let buck_rise = 0
 let buck_fall = 9
 let boost_rise = 9
 let boost_fall = 0
+let room_rise = 9
+let room_fall = 0
 meas tran buck_rise find ratio when v(buck)=$&vh fall=1 from=20u to=1020u
 meas tran boost_rise find ratio when v(boost)=$&vh rise=1 from=20u to=1020u
 meas tran boost_fall find ratio when v(boost)=$&vh fall=1 from=1040u to=2040u
 meas tran buck_fall find ratio when v(buck)=$&vh rise=1 from=1040u to=2040u
+meas tran room_rise find ratio when v(room)=$&vh fall=1 from=20u to=1020u
+meas tran room_fall find ratio when v(room)=$&vh rise=1 from=1040u to=2040u
 let buck_hyst_pct = 200 * (buck_rise - buck_fall) / (buck_rise + buck_fall)
 let boost_hyst_pct = 200 * (boost_rise - boost_fall) / (boost_rise + boost_fall)
+let room_hyst_pct = 200 * (room_rise - room_fall) / (room_rise + room_fall)
+
+* ROOM on the fast ramp: the output beyond its slow trip when ROOM falls
+let room_ramp = 9
+meas tran room_ramp find ratio when v(room)=$&vh fall=1 from=2262u to=2270u
+meas tran vin_ramp find v(vin) when v(room)=$&vh fall=1 from=2262u to=2270u
+let room_lag_mv = 1000 * (room_ramp - room_rise) * vin_ramp
 
 * check the outputs at both ends of the triangle
 meas tran buck_at_zero find v(buck) at=15u
 meas tran boost_at_zero find v(boost) at=15u
 meas tran buck_at_top find v(buck) at=1035u
 meas tran boost_at_top find v(boost) at=1035u
+meas tran room_at_zero find v(room) at=15u
+meas tran room_at_top find v(room) at=1035u
 
 * count output edges in the ripple sweeps
 let npts = length(time)
@@ -94,12 +110,18 @@ echo "buck_at_zero_v = $&buck_at_zero"
 echo "boost_at_zero_v = $&boost_at_zero"
 echo "buck_at_top_v = $&buck_at_top"
 echo "boost_at_top_v = $&boost_at_top"
+echo "room_at_zero_v = $&room_at_zero"
+echo "room_at_top_v = $&room_at_top"
 echo "buck_rise_ratio = $&buck_rise"
 echo "buck_fall_ratio = $&buck_fall"
 echo "boost_rise_ratio = $&boost_rise"
 echo "boost_fall_ratio = $&boost_fall"
 echo "buck_hyst_pct = $&buck_hyst_pct"
 echo "boost_hyst_pct = $&boost_hyst_pct"
+echo "room_rise_ratio = $&room_rise"
+echo "room_fall_ratio = $&room_fall"
+echo "room_hyst_pct = $&room_hyst_pct"
+echo "room_lag_mv = $&room_lag_mv"
 echo "ripple_edges_buck = $&ripple_edges_buck"
 echo "ripple_edges_boost = $&ripple_edges_boost"
 echo "ripple_vout_mvpp = $&ripple_vout"

@@ -6,9 +6,9 @@ by hand and with small event models of the coil and output capacitor. The table 
 survived checking, with its fix and the run that covers it. Findings DR1 to DR9 are from the first review,
 R2.1 to R2.6 from the second, R3.1 to R3.4 from the runs of the first circuit, DR10 to DR14 from the
 review of the switching-node clamps and the zones, and R4.1, R4.4 to R4.6 and DR15 from the runs and the
-review of the closed and drawn circuit, with R4.3 and DR16 to DR18 from the same review. R4.2 belongs to the
-wire loads, which are not built yet. "Pending" names a part of the project that is not built yet and stands in
-``signoff/pending``.
+review of the closed and drawn circuit, with R4.3 and DR16 to DR18 from the same review, and R5.1 from a
+step run with the input settled. R4.2 belongs to the wire loads, which are not built yet. "Pending" names a
+part of the project that is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -253,3 +253,9 @@ wire loads, which are not built yet. "Pending" names a part of the project that 
        the held zone, so the loop ends at zero before the new zone is taken.
      - step bench crosses both zone edges at every corner. The logic bench case that flips the zone at the
        start, middle and end of every dead time belongs to the logic's own bench, which is pending (logic).
+   * - R5.1
+     - 0.9 to 3.0 V step at 2.5 V in, input settled: BUCK fell 0.64 us late and a direct ChgL stalled at
+       2.46 V.
+     - Blocks step_settle
+     - Unfiltered ROOM at 0.6 VIN ends the buck zone and a running direct ChgL.
+     - step_settled_settle, zone_room rows.

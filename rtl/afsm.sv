@@ -38,6 +38,7 @@ module afsm (
   input  logic back,    // blank delay line acknowledge
   input  logic buck,    // zone_cmp: output below about 0.5 VIN
   input  logic boost,   // zone_cmp: output above about 1.15 VIN
+  input  logic room,    // zone_cmp: output below 0.6 VIN, unfiltered
   output logic on1,
   output logic on2,
   output logic on3,
@@ -55,13 +56,18 @@ module afsm (
   logic idle, chgl, ltoc, ltov, ctol, disl;
   logic idle_d, chgl_d, ltoc_d, ltov_d, ctol_d, disl_d;
   logic lo_s, hi_s, lsc_s, hsc_s, valley_s, boost_s, buck_s, direct_s;
-  logic ccm, valley, buck_z, boost_z, buck_on, boost_on, ltoc_end, ltoc_end_s, zone_take;
+  logic buck_in, ccm, valley, buck_z, boost_z, buck_on, boost_on, ltoc_end, ltoc_end_s, zone_take;
   logic dead;
   logic go_chgl, go_ltoc, go_ltov, go_ctol, go_disl, go_idle;
   logic leave_idle, leave_chgl, leave_ltoc, leave_ltov, leave_ctol, leave_disl;
 
   // Sample window and comparators while no state is in its dead time
   assign dead = idle_d | chgl_d | ltoc_d | ltov_d | ctol_d | disl_d;
+
+  // Buck zone only with room for a direct charge
+  // BUCK lags a rising output by its ripple filter, about 0.6 V at 1 V/us. ROOM has no filter and falls where
+  // a direct charge still reaches the peak, so it ends the buck zone in time whatever BUCK does.
+  assign buck_in = buck & room;
 
   always_latch begin
     if (!dead) begin
@@ -71,7 +77,7 @@ module afsm (
       hsc_s = hsc;
       valley_s = valley;
       direct_s = boost_on;
-      buck_s = buck;
+      buck_s = buck_in;
       boost_s = boost;
     end
   end
@@ -102,7 +108,9 @@ module afsm (
   // sets the Idle dead time before the latches above reopen, the stale sample sends Idle back to itself, and
   // the machine stops.
   assign leave_idle = idle & ~dead & en & (lo | hi);
-  assign leave_chgl = chgl & back & hsc;
+  // A direct buck charge also ends once the zone inputs leave the buck zone, since its drive, VIN less the
+  // output, shrinks as it charges the output and may run out before the peak.
+  assign leave_chgl = chgl & back & (hsc | (buck_on & ~buck_in));
   assign leave_ltoc = ltoc & back & (ltoc_end | hi);
   assign leave_ltov = ltov & back & lsc;
   assign leave_ctol = ctol & back & (lsc | ~hi);
@@ -157,7 +165,7 @@ module afsm (
   // Drop the valley as soon as the zone inputs leave the held zone, so that the loop ends at zero and the new zone
   // is taken with no switch held. A direct charge held past its zone can stall: near the buck edge ChgL no longer
   // reaches the peak, and near the boost edge LtoC no longer reaches the valley.
-  assign valley = ltoc & ccm & lo & en & (buck == buck_z) & (boost == boost_z);
+  assign valley = ltoc & ccm & lo & en & (buck_in == buck_z) & (boost == boost_z);
   assign selv = valley & ~boost_z;
   assign selvh = valley & boost_z;
 

@@ -13,7 +13,7 @@ Xhs REFH SNSH HSC SELH_HB VIN VDDL VSS BIASN hs_cmp
 Xls SNSL REFL LSC VIN VDDL VSS BIASP SELV_H HEAVY_H ls_cmp
 Xlo REF FB LO VIN VDDL VSS BIASP win_cmp
 Xhi FBH REF HI VIN VDDL VSS BIASP win_cmp
-Xzone VIN VOUT BUCK BOOST VDDL VSS BIASP zone_cmp
+Xzone VIN VOUT BUCK BOOST ROOM VDDL VSS BIASP zone_cmp
 
 * delay lines
 Xdead DREQ DACK VDDL VSS DBIAS delay_line load_um=1.25
@@ -34,13 +34,14 @@ Cack1 ACK1 VSS 4f
 Cack2 ACK2 VSS 3f
 Cdack DACK VSS 9f
 Cback BACK VSS 11f
-Cbuck BUCK VSS 5f
+Cbuck BUCK VSS 3f
 Cboost BOOST VSS 5f
+Croom ROOM VSS 3f
 
 * state machine in Icarus, mapped to sg13g2_stdcell
-Aadc [RST EN LO HI HSC LSC ACK1 ACK2 DACK BACK BUCK BOOST]
-+ [d_rst d_en d_lo d_hi d_hsc d_lsc d_ack1 d_ack2 d_dack d_back d_buck d_boost] afsm_adc
-Aafsm [d_rst d_en d_lo d_hi d_hsc d_lsc d_ack1 d_ack2 d_dack d_back d_buck d_boost]
+Aadc [RST EN LO HI HSC LSC ACK1 ACK2 DACK BACK BUCK BOOST ROOM]
++ [d_rst d_en d_lo d_hi d_hsc d_lsc d_ack1 d_ack2 d_dack d_back d_buck d_boost d_room] afsm_adc
+Aafsm [d_rst d_en d_lo d_hi d_hsc d_lsc d_ack1 d_ack2 d_dack d_back d_buck d_boost d_room]
 + [d_on1 d_on2 d_on3 d_on4 d_on5 d_selh d_sell d_selv d_selvh d_dreq d_breq d_damp d_disl d_ctol d_ltov d_ltoc d_chgl d_idle]
 + afsm_model
 Adac [d_on1 d_on2 d_on3 d_on4 d_on5 d_selh d_sell d_selv d_selvh d_dreq d_breq d_damp]

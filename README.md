@@ -26,7 +26,7 @@ Sections 2 and 3).
    bias (beta multiplier) ─► comparator tails      iref ─► limit_ref, delay lines
    lx_clamp (Schottky) ─► LX1, LX2 to PGND, VIN and VMAX
    lx_damper (rppd through two transmission gates) ─ LX1 to LX2, closed in Idle
-   zone_cmp (VOUT against 0.6 and 1.15 VIN) ─► afsm, buck and boost zones of the valley loop
+   zone_cmp (VOUT against 0.5, 0.6 and 1.15 VIN) ─► afsm, buck and boost zones of the valley loop
 ```
 
 The core (power_stage, vmax_sel, the six drivers and level_shift) is drawn by `layout/core.py` with the kit's

@@ -711,6 +711,10 @@ The zones come from zone_cmp. A direct charge runs only in the valley loop. In t
 M4, and M4 stays on through the dead times of the loop. In the boost zone LtoC turns on M1 and M4, ends by hs_cmp
 as the M1 current falls, at the valley level of REFH (selvh) or at zero with REFH at VIN, and M1 stays on. The
 zone is taken only in the dead time of Idle or after a zero exit, from samples that the dead time has frozen.
+The buck zone needs both BUCK and ROOM. BUCK trips at 0.49 to 0.51 VIN behind a 0.65 us filter against the
+switching ripple. ROOM trips at 0.6 VIN from an unfiltered tap and falls within tens of ns on a fast rise. When
+either falls the valley drops and a running direct ChgL ends at once, so the loop ends at zero and takes the
+buck-boost zone.
 
 The buck threshold was first 0.75 VIN. In the step from 0.9 to 3.0 V at 2.5 V in, the loop took the buck zone
 near 1.8 V and held it while the output rose, and the direct ChgL stalled at 2.46 V: with 0.35 V dropped in the
@@ -718,8 +722,29 @@ coil, M1 and M4 at 120 mA, its current no longer reached the peak, and the machi
 the run (settle_us 999). The valley now drops as soon as the zone inputs leave the held zone, so the loop ends
 at zero and the new zone is taken with no switch held. With that and the buck threshold at 0.6 VIN the step
 stalled the same way at 2.46 V, because zone_cmp filters its output tap over 0.65 us against the switching
-ripple, so on an output rising at about 1 V/us BUCK fell some 0.65 V late. The buck threshold is now 0.49 to
-0.51 VIN, where a direct ChgL still has about 0.2 V of drive left after that lag at 2.5 V in.
+ripple, so on an output rising at about 1 V/us BUCK fell some 0.65 V late. The buck threshold then went to 0.49
+to 0.51 VIN, which held in the step bench only because of the input tap, as the next note shows.
+
+**A direct ChgL still stalled at 2.46 V once the input had settled.** In the step from 0.9 to 3.0 V at 2.5 V in
+with VIN steady from the start and the output regulated at 0.9 V for over 2 us (step_settled bench, tt,
+extracted core, run outside CI before the fix), the output stopped at 2.462 V and the machine stayed in ChgL
+from about 4.3 us to the end of the 25 us run (settle_us 999, longest ChgL 20.7 us). A direct ChgL from the
+valley lifts the output with all of its current, so its drive, VIN less the output less about 2.9 ohm times the
+coil current, shrinks during the charge. The charges grew from 45 ns at 1.16 V to 160 ns at 1.68 V, and at 2.5
+V in one that starts above about 1.8 V never reaches the peak. An integration of the coil and output capacitor
+equations (a scratch calculation, not kept) puts that start at 1.83 V with a 118 mA peak and an 88 mA valley,
+and at 1.60 V with a 138 mA peak, a 70 mA valley and 3.1 ohm. BUCK fell 0.65 us after the output passed its
+trip, at 1.86 V and 28 ns after the last direct ChgL had started at 1.84 V, and a change of zone ended no
+running ChgL. The earlier note counted the drive at the
+start of the charge, not its loss during it. The step bench passed because it steps 2.5 us after the input
+ramp, when the VIN tap of zone_cmp still read about 10 % low and BUCK fell at 1.70 to 1.76 V.
+
+ROOM, a third comparator in zone_cmp with an unfiltered 1.8 MOhm string and about 3 % hysteresis, now ends the buck
+zone at 0.6 VIN, and the machine also ends a running direct ChgL when the zone inputs leave the buck zone. In the
+zone_cmp bench ROOM falls at 0.600 to 0.601 VOUT/VIN over the corners, 7 to 45 mV beyond that on a 1 V/us ramp, and
+zone_cmp draws 15.3 to 15.8 uA in all (schematic, runs outside CI). In the same step at tt the direct ChgL that
+ROOM ended started at 1.55 V and ended at 99 mA, its LtoC ended at zero, and the loop went on in the buck-boost
+zone. The output settled in 5.46 us with a longest ChgL of 199 ns after the step.
 
 zone_cmp filtered its VIN tap over 2.5 us against the 200 kHz input ripple. At power-up that tap lagged VIN for
 several us, so in the steady_30 run (3.0 V out from 2.8 V in, a ratio of 1.07) BOOST stayed asserted until
