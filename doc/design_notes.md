@@ -744,7 +744,10 @@ zone at 0.6 VIN, and the machine also ends a running direct ChgL when the zone i
 zone_cmp bench ROOM falls at 0.600 to 0.601 VOUT/VIN over the corners, 7 to 45 mV beyond that on a 1 V/us ramp, and
 zone_cmp draws 15.3 to 15.8 uA in all (schematic, runs outside CI). In the same step at tt the direct ChgL that
 ROOM ended started at 1.55 V and ended at 99 mA, its LtoC ended at zero, and the loop went on in the buck-boost
-zone. The output settled in 5.46 us with a longest ChgL of 199 ns after the step.
+zone. The output settled in 5.46 us with a longest ChgL of 199 ns after the step, and in 5.67 and 8.30 us at
+ss_cold and ff_hot (205 and 186 ns). At ff_hot the lowest output in regulation at 3.0 V from 2.5 V in is 2.9500
+V, with the previous machine as with this one, so that corner sits on the bottom of the 50 mV band (see "The step
+leaves only a few millivolts at the bottom of the band").
 
 zone_cmp filtered its VIN tap over 2.5 us against the 200 kHz input ripple. At power-up that tap lagged VIN for
 several us, so in the steady_30 run (3.0 V out from 2.8 V in, a ratio of 1.07) BOOST stayed asserted until
