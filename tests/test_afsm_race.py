@@ -29,7 +29,8 @@ def test_afsm_case(case, view, tmp_path):
     assert not missing, f"missing {missing}; make rtl builds the mapped netlist"
     print(f"running the {CASES[case]} case on the {view} view")
     binary = tmp_path / case
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), os.path.join(HERE, "cases", f"{case}.sv"), *sources],
+    cases = os.path.join(HERE, "cases")
+    subprocess.run(["iverilog", "-g2012", "-I", cases, "-o", str(binary), os.path.join(cases, f"{case}.sv"), *sources],
                    check=True)
     result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=60)
     print(result.stdout)

@@ -1,30 +1,15 @@
 // Idle entered while LO rises in the dead time before it
 `timescale 1ns/1ps
+`define AFSM_CASE "afsm_idle_race"
 
 module afsm_idle_race;
   logic rst = 1, en = 1, lo = 0, hi = 0, hsc = 0, lsc = 0;
   wire on1, on2, on3, on4, on5, selh, sell, dreq, breq;
   wire [5:0] state;
-  wire ack1, ack2, dack, back;
-
-  // Delay lines delay only the rising edge; gate acknowledges follow the switches
-  assign #(2, 0.1) dack = dreq;
-  assign #(10, 0.1) back = breq;
-  assign #(1, 1) ack1 = on1;
-  assign #(1, 1) ack2 = on2;
+  `include "afsm_handshakes.svh"
 
   afsm dut (.rst, .en, .lo, .hi, .hsc, .lsc, .ack1, .ack2, .dack, .back,
             .on1, .on2, .on3, .on4, .on5, .selh, .sell, .dreq, .breq, .state);
-
-  task automatic expect_state(input int bit_index, input string name, input time limit);
-    time start = $time;
-    while (!state[bit_index] && $time - start < limit) #0.1;
-    if (!state[bit_index]) begin
-      $display("afsm_idle_race: FAIL, no %s within %0t ns (state %b)", name, limit, state);
-      $finish;
-    end
-    $display("afsm_idle_race: %s at %0t", name, $time);
-  endtask
 
   initial begin
     // Start a pulse from Idle

@@ -1,33 +1,15 @@
 // Direct buck charge ended by ROOM, then a buck-boost charge
 `timescale 1ns/1ps
+`define AFSM_CASE "afsm_room_exit"
 
 module afsm_room_exit;
   logic rst = 1, en = 1, lo = 0, hi = 0, hsc = 0, lsc = 0, buck = 1, boost = 0, room = 1;
   wire on1, on2, on3, on4, on5, selh, sell, selv, selvh, dreq, breq, damp;
   wire [5:0] state;
-  wire ack1, ack2, dack, back;
-
-  // Delay lines delay only the rising edge; gate acknowledges follow the switches
-  assign #(2, 0.1) dack = dreq;
-  assign #(10, 0.1) back = breq;
-  assign #(1, 1) ack1 = on1;
-  assign #(1, 1) ack2 = on2;
+  `include "afsm_handshakes.svh"
 
   afsm dut (.rst, .en, .lo, .hi, .hsc, .lsc, .ack1, .ack2, .dack, .back, .buck, .boost, .room,
             .on1, .on2, .on3, .on4, .on5, .selh, .sell, .selv, .selvh, .dreq, .breq, .damp, .state);
-
-  task automatic fail(input string what);
-    $display("afsm_room_exit: FAIL, %s at %0t (state %b, on1..on5 %b%b%b%b%b)", what, $time, state,
-             on1, on2, on3, on4, on5);
-    $finish;
-  endtask
-
-  task automatic expect_state(input int bit_index, input string name, input time limit);
-    time start = $time;
-    while (!state[bit_index] && $time - start < limit) #0.1;
-    if (!state[bit_index]) fail($sformatf("no %s within %0t ns", name, limit));
-    $display("afsm_room_exit: %s at %0t", name, $time);
-  endtask
 
   // Wait for the state's switches, after its dead time
   task automatic expect_switches(input logic want1, want3, want4, input string name);
