@@ -26,7 +26,6 @@ HANDOVERS = (("m3", "m4"), ("m1", "m2"), ("m4", "m3"), ("m2", "m1"))
 BENCHES = {
     "efficiency": {"range": "heavy", "idle": True},
     "step": {"range": "heavy", "step": (0.9, 3.0)},
-    "step_settled": {"range": "heavy", "step": (0.9, 3.0)},
     "downstep": {"range": "heavy", "step": (3.0, 1.2)},
     "downstep_light": {"range": "light", "step": (3.3, 0.8)},
     "ripple": {"range": "light"},

@@ -254,8 +254,7 @@ part of the project that is not built yet and stands in ``signoff/pending``.
      - step bench crosses both zone edges at every corner. The logic bench case that flips the zone at the
        start, middle and end of every dead time belongs to the logic's own bench, which is pending (logic).
    * - R5.1
-     - 0.9 to 3.0 V step at 2.5 V in, input settled: BUCK fell 0.64 us late and a direct ChgL stalled at
-       2.46 V.
+     - Step 0.9 to 3.0 V, 2.5 V in, input settled: BUCK fell late and a direct ChgL stalled at 2.46 V.
      - Blocks step_settle
      - Unfiltered ROOM at 0.6 VIN ends the buck zone and a running direct ChgL.
-     - step_settled_settle, zone_room rows.
+     - step_settle, step_chgl, zone_room rows.

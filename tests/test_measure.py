@@ -342,7 +342,7 @@ def test_step_reports_the_longest_chgl_after_the_step():
     spans = [("chgl", 1e-6, 2.5e-6), ("idle", 2.5e-6, 3.1e-6), ("chgl", 3.1e-6, 3.3e-6), ("ltoc", 3.3e-6, 3.4e-6),
              ("chgl", 3.4e-6, 3.45e-6), ("idle", 3.45e-6, 25e-6)]
     waves = converter_waves(time, np.full_like(time, 3.0), reference, spans, np.zeros_like(time))
-    figures = measure.bench_figures("step_settled", waves, VDDL)
+    figures = measure.bench_figures("step", waves, VDDL)
     assert figures["chgl_max_ns"] == pytest.approx(200.0, abs=0.5)
     assert figures["settle_us"] == pytest.approx(0.0)
 
@@ -353,7 +353,7 @@ def test_step_counts_a_chgl_still_open_at_the_end():
     vout = np.where(time < 4e-6, 0.9 + 1e6 * (time - 3e-6).clip(0), 2.46)
     spans = [("idle", 0, 3.1e-6), ("chgl", 3.1e-6, 3.2e-6), ("ltoc", 3.2e-6, 4.4e-6), ("chgl", 4.4e-6, 25.1e-6)]
     waves = converter_waves(time, vout, reference, spans, np.zeros_like(time))
-    figures = measure.bench_figures("step_settled", waves, VDDL)
+    figures = measure.bench_figures("step", waves, VDDL)
     assert figures["chgl_max_ns"] == pytest.approx(20600.0, abs=1.0)
     assert figures["settle_us"] == 999.0
 

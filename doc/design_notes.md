@@ -726,28 +726,33 @@ ripple, so on an output rising at about 1 V/us BUCK fell some 0.65 V late. The b
 to 0.51 VIN, which held in the step bench only because of the input tap, as the next note shows.
 
 **A direct ChgL still stalled at 2.46 V once the input had settled.** In the step from 0.9 to 3.0 V at 2.5 V in
-with VIN steady from the start and the output regulated at 0.9 V for over 2 us (step_settled bench, tt,
-extracted core, run outside CI before the fix), the output stopped at 2.462 V and the machine stayed in ChgL
-from about 4.3 us to the end of the 25 us run (settle_us 999, longest ChgL 20.7 us). A direct ChgL from the
-valley lifts the output with all of its current, so its drive, VIN less the output less about 2.9 ohm times the
-coil current, shrinks during the charge. The charges grew from 45 ns at 1.16 V to 160 ns at 1.68 V, and at 2.5
-V in one that starts above about 1.8 V never reaches the peak. An integration of the coil and output capacitor
-equations (a scratch calculation, not kept) puts that start at 1.83 V with a 118 mA peak and an 88 mA valley,
-and at 1.60 V with a 138 mA peak, a 70 mA valley and 3.1 ohm. BUCK fell 0.65 us after the output passed its
-trip, at 1.86 V and 28 ns after the last direct ChgL had started at 1.84 V, and a change of zone ended no
-running ChgL. The earlier note counted the drive at the
-start of the charge, not its loss during it. The step bench passed because it steps 2.5 us after the input
-ramp, when the VIN tap of zone_cmp still read about 10 % low and BUCK fell at 1.70 to 1.76 V.
+with VIN steady from the start and the output regulated at 0.9 V for over 2 us (a copy of the step deck with that
+timing, tt, extracted core, run outside CI before the fix), the output stopped at 2.462 V and the machine stayed
+in ChgL from about 4.3 us to the end of the 25 us run (settle_us 999, longest ChgL 20.7 us), and the same at
+ss_cold. A direct ChgL from the valley lifts the output with all of its current, so its drive, VIN less the
+output less about 2.9 ohm times the coil current, shrinks during the charge. The charges grew from 45 ns at 1.16
+V to 160 ns at 1.68 V, and at 2.5 V in one that starts above about 1.8 V never reaches the peak. An integration
+of the coil and output capacitor equations (a scratch calculation, not kept) puts that start at 1.83 V with a 118
+mA peak and an 88 mA valley, and at 1.60 V with a 138 mA peak, a 70 mA valley and 3.1 ohm. BUCK fell 0.65 us
+after the output passed its trip, at 1.86 V and 28 ns after the last direct ChgL had started at 1.84 V, and a
+change of zone ended no running ChgL. The earlier note counted the drive at the start of the charge, not its loss
+during it. The step bench passed because it stepped 2.5 us after the input ramp, when the VIN tap of zone_cmp
+still read about 10 % low and BUCK fell at 1.70 to 1.76 V. The step bench now holds VIN from the start and
+releases the output at 0.8 us, and row step_chgl holds its longest ChgL after the step to 500 ns.
 
-ROOM, a third comparator in zone_cmp with an unfiltered 1.8 MOhm string and about 3 % hysteresis, now ends the buck
-zone at 0.6 VIN, and the machine also ends a running direct ChgL when the zone inputs leave the buck zone. In the
-zone_cmp bench ROOM falls at 0.600 to 0.601 VOUT/VIN over the corners, 7 to 45 mV beyond that on a 1 V/us ramp, and
-zone_cmp draws 15.3 to 15.8 uA in all (schematic, runs outside CI). In the same step at tt the direct ChgL that
-ROOM ended started at 1.55 V and ended at 99 mA, its LtoC ended at zero, and the loop went on in the buck-boost
-zone. The output settled in 5.46 us with a longest ChgL of 199 ns after the step, and in 5.67 and 8.30 us at
-ss_cold and ff_hot (205 and 186 ns). At ff_hot the lowest output in regulation at 3.0 V from 2.5 V in is 2.9500
-V, with the previous machine as with this one, so that corner sits on the bottom of the 50 mV band (see "The step
-leaves only a few millivolts at the bottom of the band").
+ROOM, a third comparator in zone_cmp with an unfiltered 1.8 MOhm string and about 3 % hysteresis, now ends the
+buck zone at 0.6 VIN, and the machine also ends a running direct ChgL when the zone inputs leave the buck zone.
+ROOM falls at 0.600 to 0.601 VOUT/VIN over the corners, 6 to 50 mV beyond that on a 1 V/us ramp, and zone_cmp
+draws 15.3 to 15.8 uA in all, about 5 uA more than before, which the idle current shows (249.6 and 277.2 uA
+against 244.7 and 272.3 uA at tt, schematic). In the settled step at tt the direct ChgL that ROOM ended started
+at 1.55 V and ended at 99 mA, its LtoC ended at zero, and the loop went on in the buck-boost zone. The output
+settled in 5.46, 5.67 and 8.30 us at tt, ss_cold and ff_hot, with a longest ChgL of 199, 205 and 186 ns after the
+step, and in 4.23 us at tt from 3.0 V in. The step as the bench ran it before, 2.5 us after the input ramp,
+settled in 5.59, 6.03 and 19.07 us. These figures are from the clean-clone CI run of bc29a8e, where the settled
+step was a bench of its own, except the 3.0 V run, which was run outside CI. At ff_hot the lowest output in
+regulation at 3.0 V from 2.5 V in is 2.9500 V, with the previous machine as with this one, so that corner sits on
+the bottom of the 50 mV band (see "The step leaves only a few millivolts at the bottom of the band"), and its
+settle time depends on where the last dip below 2.95 V falls.
 
 zone_cmp filtered its VIN tap over 2.5 us against the 200 kHz input ripple. At power-up that tap lagged VIN for
 several us, so in the steady_30 run (3.0 V out from 2.8 V in, a ratio of 1.07) BOOST stayed asserted until
