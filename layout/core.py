@@ -492,13 +492,17 @@ def power_stage():
     for net, comb in combs.items():
         block.rect("TopMetal2", comb)
         block.label("TopMetal2", net, comb)
+    # The fingers run the width of the array, so the kit's TM2.bR asks 5 um between them: at most 20 um each (the
+    # slit limit is 30 um), 5 um apart, and 1 um inside their switch, whose neighbour stands 3 um away.
     for name, entry in built.items():
         comb, box = combs[entry["nets"]["S"]], entry["box"]
-        count = max(1, (box.height() + 3000) // 23000)
-        pitch = (box.height() - 20000) // max(1, count - 1)
+        inner = box.enlarged(0, -1000)
+        count = max(1, -(-(inner.height() + 5000) // 25000))
+        height = min(20000, 5 * ((inner.height() - 5000 * (count - 1)) // count // 5))
+        pitch = 5 * ((inner.height() - height) // max(1, count - 1) // 5)
         for n in range(count):
-            bottom = box.bottom + 5 * (n * pitch // 5)
-            finger = block.box("TopMetal2", min(comb.right, left - 130), bottom, max(comb.left, left + span + 130), bottom + 20000)
+            bottom = inner.bottom + n * pitch
+            finger = block.box("TopMetal2", min(comb.right, left - 130), bottom, max(comb.left, left + span + 130), bottom + height)
             for strap in entry["S"]:
                 block.cuts("TopMetal1", strap & finger)
 
