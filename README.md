@@ -95,6 +95,10 @@ attempts, the schematic efficiency run at ss_cold three, and the step, ring, psr
 runs at ss_cold two. Converter runs took 7 to 209 CPU seconds per simulated us, most in the valley loop at 3.3
 V from 3.0 V in (108 to 209) and in the load step (72 to 160).
 
+In the clean-clone CI run of e85058e, whose power stage keeps its TopMetal2 fingers 5 um apart, downstep_settle
+at ss_cold was 21.76 us against 20 (extracted core), because the 1.2 V tops of the heavy window sit on the top of
+the band at that corner. It is on the pending list, and doc/design_notes.md gives the cause.
+
 The figures of earlier commits, with the runs that made them, are in doc/design_notes.md and in the history of
 this file.
 

@@ -697,6 +697,15 @@ other loops in the pending list (stability).
 | steady_12 mean, 10 mA then 30 mA, mV | | -21.8 |
 | efficiency eta_pct, extracted and schematic | 71.85, 71.77 | 71.71, 71.52 |
 
+The heavy window leaves little room at the top of the 50 mV band at 1.2 V when the transistors are slow and
+cold. In the down-step of the clean-clone CI run of e85058e at ss_cold, the output falls to 1.157 V before the
+pulse that LO starts has delivered, and one 120 mA pulse lifts it by about 94 mV, to 1.2498 to 1.2507 V at every
+top from 8 us to the end of the run. downstep_settle counts to the last top that passes 1.25 V, so it follows the
+phase of the regulation cycle at the end of the run more than the window (21.76 us in that run, against 16.18 us
+in the run of 00fe72d, whose power stage had its TopMetal2 fingers 3 um apart and differs in the extracted
+capacitance of LX1 and LX2 by under 2 %). It stays on the pending list. A heavy LO lower at 1.2 V must not be lower
+at 3.0 V, where the bottom of the window sets the step's band.
+
 A heavy pulse that ends at zero carries at most half the peak times VIN / (VIN + VOUT), so above about 1.2 V
 the heavy range cannot carry 40 mA on such pulses. After a pulse that ended at zero with LO still asserted,
 the machine now enters a valley loop: LtoC ends at a valley and returns to ChgL while LO holds, and ends at zero
